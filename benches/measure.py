@@ -1,0 +1,98 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+
+class MeasureError(Exception):
+    pass
+
+
+# READING
+def read_columns(path, count):
+    """Rows of floats from an ngspice wrdata file, each with exactly COUNT columns."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            row = [float(word) for word in line.split()]
+        except ValueError:
+            raise MeasureError(f"{path}:{number} is not a row of numbers: {line.strip()[:60]}") from None
+        if len(row) != count or not all(map(math.isfinite, row)):
+            raise MeasureError(f"{path}:{number} has {len(row)} values, or one that is not finite, where {count} are wanted")
+        rows.append(row)
+    if not rows:
+        raise MeasureError(f"{path} holds no rows")
+    return rows
+
+
+# LINEARITY
+def inl_percent(charges, volts, span):
+    """Largest residual from the least-squares line, as a percentage of the line's rise over 0 to SPAN."""
+    if len(charges) != len(volts) or len(charges) < 3:
+        raise MeasureError("the fit needs at least three charges, each with its held voltage")
+    if len(set(charges)) != len(charges):
+        raise MeasureError("a charge appears twice")
+    count = len(charges)
+    mean_charge = sum(charges) / count
+    mean_volts = sum(volts) / count
+    spread = sum((q - mean_charge) ** 2 for q in charges)
+    slope = sum((q - mean_charge) * (v - mean_volts) for q, v in zip(charges, volts)) / spread
+    if slope <= 0:
+        raise MeasureError(f"the output falls with charge (slope {slope:.4g} V/C), so the channel or the data is wrong")
+    worst = max(abs(v - (mean_volts + slope * (q - mean_charge))) for q, v in zip(charges, volts))
+    return 100 * worst / (slope * span)
+
+
+# NOISE
+def window_noise(frequencies, densities, window):
+    """RMS of a noise density (V/sqrt(Hz)) seen as the difference of two samples WINDOW seconds apart."""
+    if len(frequencies) != len(densities) or len(frequencies) < 2:
+        raise MeasureError("the noise spectrum needs at least two points")
+    if any(b <= a for a, b in zip(frequencies, frequencies[1:])) or frequencies[0] <= 0:
+        raise MeasureError("the noise spectrum's frequencies must rise from above zero")
+    if window <= 0:
+        raise MeasureError("the window must be longer than zero")
+    weighted = [(4 * math.sin(math.pi * f * window) ** 2) * d * d for f, d in zip(frequencies, densities)]
+    total = sum((b - a) * (wa + wb) / 2 for a, b, wa, wb in zip(frequencies, frequencies[1:], weighted, weighted[1:]))
+    return math.sqrt(total)
+
+
+def charge_gain(frequencies, real, imaginary, at):
+    """Volts per coulomb of an impulse of charge, from the transimpedance at the frequency nearest AT."""
+    if not frequencies:
+        raise MeasureError("the AC response is empty")
+    index = min(range(len(frequencies)), key=lambda i: abs(math.log(frequencies[i] / at)))
+    return 2 * math.pi * frequencies[index] * math.hypot(real[index], imaginary[index])
+
+
+# COMMANDS
+def main(arguments):
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    if arguments[:1] == ["inl"] and len(arguments) == 2:
+        rows = read_columns(folder / "inl_points.txt", 2)
+        charges, volts = [row[0] for row in rows], [row[1] for row in rows]
+        print(f"inl_pct = {inl_percent(charges, volts, float(arguments[1])):.6g}")
+    elif arguments[:1] == ["noise"] and len(arguments) == 3:
+        noise = read_columns(folder / "noise_spectrum.txt", 2)
+        response = read_columns(folder / "charge_response.txt", 3)
+        rms = window_noise([row[0] for row in noise], [row[1] for row in noise], float(arguments[1]))
+        gain = charge_gain([row[0] for row in response], [row[1] for row in response], [row[2] for row in response],
+                           float(arguments[2]))
+        print(f"noise_out_uv = {rms * 1e6:.6g}")
+        print(f"charge_gain_mv_pc = {gain * 1e-9:.6g}")
+        print(f"noise_pc = {rms / gain * 1e12:.6g}")
+    else:
+        raise MeasureError("usage: measure.py inl SPAN_COULOMBS | noise WINDOW_SECONDS GAIN_FREQUENCY_HZ")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except MeasureError as error:
+        print(f"Error: {error}")
+        sys.exit(1)

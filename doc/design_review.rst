@@ -1,0 +1,125 @@
+Design review
+=============
+
+The plan was reviewed before design work started, and reviewed again later by reading the plan and the
+specification. The table keeps each failing case, its severity, the fix taken in the design, and the run
+or test that covers it. A case that no run covers yet says so, and its item is listed in signoff/pending.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 34 30 22
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - serious
+     - A strobe at the end of a short gate was accepted after reset had already shorted Cf, so a
+       fraction of the charge was held and flagged valid.
+     - The integrator stays out of reset while GATE, ARM or KEEP is high (RESET_N is their OR, and
+       reset is its complement). ARM is the synchronised gate held one more cycle. The gate lasts
+       at least 1.7 us at every corner.
+     - channel_gain's event strobed at 1.5 us (late_strobe_mv). The sequencer case with the gate
+       falling one cycle before and after the strobe is not written yet and is listed in
+       signoff/pending with the sequencer bench.
+   * - 2
+     - serious
+     - The integrator's offset drives a current through the divider while the gate is open, so the
+       output ramps and the threshold on IN moves by half the offset.
+     - Offsets are sized by area (integrator 0.8 mV, comparator 1.1 mV). The offset row is measured
+       on IN with the divider and the integrator connected. The strobe latency is fixed and the
+       pedestal uses the same latency.
+     - comparator_offset over 40 fixed seeds; channel_gain's late-strobe event.
+   * - 3
+     - serious
+     - In the integrating state nothing closes the amplifier's DC loop, so .noise linearises a
+       saturated stage. A sharp band edge reads white noise low.
+     - The noise bench closes a slow servo from OUT to IN through 100 MOhm after a 1 Hz pole and fails
+       unless INT is within 10 mV of 1.7 V. The output noise is weighted by the window from gate
+       opening to hold.
+     - noise (int_op_v, noise_pc); tests/test_measure.py for the weighting.
+   * - 4
+     - moderate
+     - HIT rose with SAMPLE, while OUT was still settling into 15 pF.
+     - HIT rises 4 cycles after KEEP falls.
+     - channel_gain (hit_settle_mv); tests/sequencer_cases_tb.sv.
+   * - 5
+     - moderate
+     - The hold capacitor's previous result kicks the summing node when sampling starts.
+     - A 5 kOhm rppd in series with the T-switch, and an integrator that sources 300 uA.
+     - channel_gain's 2 pC event after 10 pC (after_large_mv).
+   * - 6
+     - moderate
+     - Re-arming lifts IN by up to 16 mV for 100 ns, so a small hit just after is lost or clipped.
+     - The monostable ignores comparator edges while RESET_N is high and for 500 ns after it falls.
+     - The 20 pC event followed by 2 pC at 50, 300 and 600 ns is not simulated yet; listed in
+       signoff/pending (corner_crossings).
+   * - 7
+     - moderate
+     - With HIT set, the old event was read as the pedestal.
+     - READ_REQ is served only while BUSY is low and the gate has been low long enough, and is dropped
+       if no gate rises within 4 cycles of READ_TRIG.
+     - tests/sequencer_cases_tb.sv (request during a strobed event).
+   * - 8
+     - moderate
+     - With VDDD at 0 the level shifters keep random states.
+     - level_up holds its outputs low while VDDD is below 0.7 V, and GATE reaches the sequencer
+       inverted.
+     - The block runs of level_up with VDDD at 0 and ramping. The channel run that ramps VDDD 20 us
+       after VDD is not written yet; listed in signoff/pending (corner_crossings).
+   * - 9
+     - moderate
+     - The droop bench would have simulated 220 us under a 40 MHz clock.
+     - hold_droop stops the clock while holding.
+     - hold_droop's time in the CI log.
+   * - 10
+     - moderate
+     - The lost-charge figures did not follow from the delay budget, and two gain terms were missing.
+     - The plan's figures were corrected. The model takes the loss and both terms from block runs.
+     - The model row, not built yet; listed in signoff/pending.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 34 26
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - A second hit between the end of GATE and the fall of RESET_N fired a new gate on an
+       integrator that was never reset, so its strobe held the sum of both charges.
+     - The monostable ignores comparator edges from the fall of GATE, while RESET_N is high, until
+       500 ns after RESET_N falls.
+     - channel_gain's two-hit case (second_hit_flag).
+   * - 2
+     - A strobe 0.1 us after the hit opened the hold while the network still held 5 to 6% of the
+       charge.
+     - SAMPLE and KEEP stay high until the synchronised gate has been open for 32 cycles, for events
+       and pedestals alike.
+     - channel_gain's 2 pC event strobed at 0.1 us (early_strobe_mv); tests/sequencer_cases_tb.sv.
+   * - 3
+     - STROBE had no synchroniser, so SAMPLE and KEEP could capture different values.
+     - STROBE, READ_REQ and CLEAR pass two flip-flops, and the sequencer acts on STROBE's rising
+       edge. STROBE must be at least 30 ns wide. The internal pedestal strobe takes the same two
+       cycles.
+     - tests/sequencer_cases_tb.sv (30 ns strobes at five phases).
+   * - 4
+     - A pedestal request waiting for a gate to end was served inside the monostable's hold-off and
+       always dropped.
+     - READ_TRIG waits until the synchronised gate has been low for 32 cycles, which covers ARM and a
+       hold-off of up to 700 ns.
+     - tests/sequencer_cases_tb.sv (request pending at gate end, hold-off modelled).
+   * - 5
+     - HIT did not tell a pedestal from an event, and strobes were accepted during a pedestal gate.
+     - A PEDESTAL output, valid with HIT, is set only by the internal strobe. External strobes are
+       ignored from READ_TRIG until the pedestal is held or dropped.
+     - tests/sequencer_cases_tb.sv (request during a strobed event).

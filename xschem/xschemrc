@@ -1,0 +1,7 @@
+# KIT SETTINGS
+set env(PDK) ihp-sg13g2
+source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+# PROJECT SYMBOLS
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]
+set netlist_dir [pwd]
