@@ -23,27 +23,6 @@ cload OUT 0 15p
 * T = v(OUT) / (v(HOLD) - v(OUT)), which holds wherever the pair rejects common mode.
 ac dec 40 1e3 1e9
 let loop = v(OUT)/(v(xhold.hold) - v(OUT))
-let loop_db = db(loop)
-let loop_deg = 180/pi*ph(loop)
-let crossing = -1
-let phase_at = 0
-let k = 1
-while k < length(loop_db)
-  if loop_db[k-1] > 0
-    if loop_db[k] <= 0
-      let w = loop_db[k-1]/(loop_db[k-1] - loop_db[k])
-      let crossing = frequency[k-1] + w*(frequency[k] - frequency[k-1])
-      let phase_at = loop_deg[k-1] + w*(loop_deg[k] - loop_deg[k-1])
-      break
-    end
-  end
-  let k = k + 1
-end
-let pm_deg = 180 - abs(phase_at)
-if crossing < 1e5
-  echo "Error: no unity-gain crossing above 100 kHz"
-  let pm_deg = -1
-end
-echo "pm_deg = $&pm_deg"
+wrdata loop.txt loop
 .endc
 .end

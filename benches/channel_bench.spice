@@ -1,6 +1,11 @@
 .include board.spice
 .include ../spice/channel.spice
 
+* INITIAL STATE
+* The monostable's latch is bistable, so the operating point may find it set. It starts reset, as it
+* comes up from a supply ramp.
+.ic v(xchannel.xcore.xmonostable.q)=0
+
 * SUPPLIES AND REFERENCES
 vvdd vdd_board 0 {vdd}
 rvdd vdd_board VDD 0.5

@@ -36,37 +36,12 @@ cload OUT 0 15p
 .control
 * The amplifier's own loop is closed inside the block, so we read the loop gain from its error voltage,
 * T = v(SUM) / (v(VCM_PIN) - v(SUM)), which holds wherever the pair rejects common mode.
-let pm_worst = 1000
 foreach state 0 1
   alterparam integrating=$state
   reset
   ac dec 40 1e4 1e9
   let loop = v(SUM)/(v(VCM_PIN) - v(SUM))
-  let loop_db = db(loop)
-  let loop_deg = 180/pi*ph(loop)
-  let crossing = -1
-  let phase_at = 0
-  let k = 1
-  while k < length(loop_db)
-    if loop_db[k-1] > 0
-      if loop_db[k] <= 0
-        let w = loop_db[k-1]/(loop_db[k-1] - loop_db[k])
-        let crossing = frequency[k-1] + w*(frequency[k] - frequency[k-1])
-        let phase_at = loop_deg[k-1] + w*(loop_deg[k] - loop_deg[k-1])
-        break
-      end
-    end
-    let k = k + 1
-  end
-  if crossing < 1e6
-    echo "Error: no unity-gain crossing above 1 MHz in state $state"
-    let pm_worst = -1
-  end
-  let pm_state = 180 - abs(phase_at)
-  if pm_state < pm_worst
-    let pm_worst = pm_state
-  end
+  wrdata loop_$state loop
 end
-echo "pm_deg = $&pm_worst"
 .endc
 .end

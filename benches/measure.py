@@ -10,7 +10,7 @@ class MeasureError(Exception):
 
 # READING
 def read_columns(path, count):
-    """Rows of floats from an ngspice wrdata file, each with exactly COUNT columns."""
+    """Rows of floats from an ngspice wrdata file, each with exactly COUNT columns (None: as the first row)."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
@@ -22,6 +22,8 @@ def read_columns(path, count):
             row = [float(word) for word in line.split()]
         except ValueError:
             raise MeasureError(f"{path}:{number} is not a row of numbers: {line.strip()[:60]}") from None
+        if count is None:
+            count = len(row)
         if len(row) != count or not all(map(math.isfinite, row)):
             raise MeasureError(f"{path}:{number} has {len(row)} values, or one that is not finite, where {count} are wanted")
         rows.append(row)
@@ -70,6 +72,46 @@ def charge_gain(frequencies, real, imaginary, at):
     return 2 * math.pi * frequencies[index] * math.hypot(real[index], imaginary[index])
 
 
+# LOOPS
+def phase_margin(frequencies, real, imaginary):
+    """Phase margin in degrees of a loop gain T, at its first fall through unity gain."""
+    if len(frequencies) < 2 or not len(frequencies) == len(real) == len(imaginary):
+        raise MeasureError("the loop gain needs at least two frequencies")
+    if any(b <= a for a, b in zip(frequencies, frequencies[1:])):
+        raise MeasureError("the loop gain's frequencies must rise")
+    magnitudes = [math.hypot(x, y) for x, y in zip(real, imaginary)]
+    if magnitudes[0] <= 1:
+        raise MeasureError("the loop gain is below unity at the lowest frequency, so it is not a closed loop's")
+    phases, turn = [], 0.0
+    for x, y in zip(real, imaginary):
+        phase = math.degrees(math.atan2(y, x)) + turn
+        if phases and phase - phases[-1] > 180:
+            turn -= 360
+            phase -= 360
+        elif phases and phase - phases[-1] < -180:
+            turn += 360
+            phase += 360
+        phases.append(phase)
+    for k in range(1, len(frequencies)):
+        if magnitudes[k - 1] > 1 >= magnitudes[k]:
+            share = math.log(magnitudes[k - 1]) / (math.log(magnitudes[k - 1]) - math.log(magnitudes[k]))
+            return 180 + phases[k - 1] + share * (phases[k] - phases[k - 1])
+    raise MeasureError("the loop gain never falls through unity")
+
+
+# START-UP
+def settle_time(times, values, ramp_end, tolerance=0.02, final_span=10e-6):
+    """Time after RAMP_END when VALUES last leave TOLERANCE of their mean over the last FINAL_SPAN."""
+    if len(times) != len(values) or len(times) < 2 or times[-1] - times[0] <= final_span:
+        raise MeasureError("the start-up record is shorter than its final span")
+    tail = [v for t, v in zip(times, values) if t >= times[-1] - final_span]
+    final = sum(tail) / len(tail)
+    if final == 0:
+        raise MeasureError("the current settles at zero, so the circuit did not start")
+    outside = [t for t, v in zip(times, values) if abs(v - final) > tolerance * abs(final)]
+    return max(0.0, max(outside, default=times[0]) - ramp_end)
+
+
 # COMMANDS
 def main(arguments):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -86,8 +128,24 @@ def main(arguments):
         print(f"noise_out_uv = {rms * 1e6:.6g}")
         print(f"charge_gain_mv_pc = {gain * 1e-9:.6g}")
         print(f"noise_pc = {rms / gain * 1e12:.6g}")
+    elif arguments[:1] == ["loop"] and len(arguments) >= 2:
+        margins = []
+        for name in arguments[1:]:
+            rows = read_columns(folder / name, 3)
+            margins.append(phase_margin([row[0] for row in rows], [row[1] for row in rows], [row[2] for row in rows]))
+        print(f"pm_deg = {min(margins):.6g}")
+    elif arguments[:1] == ["settle"] and len(arguments) >= 3 and len(arguments) % 2 == 1:
+        worst = 0.0
+        for name, ramp_end in zip(arguments[1::2], arguments[2::2]):
+            rows = read_columns(folder / name, None)
+            if len(rows[0]) % 2:
+                raise MeasureError(f"{name} does not hold pairs of time and current")
+            for column in range(1, len(rows[0]), 2):
+                worst = max(worst, settle_time([row[0] for row in rows], [row[column] for row in rows], float(ramp_end)))
+        print(f"settle_us = {worst * 1e6:.6g}")
     else:
-        raise MeasureError("usage: measure.py inl SPAN_COULOMBS | noise WINDOW_SECONDS GAIN_FREQUENCY_HZ")
+        raise MeasureError("usage: measure.py inl SPAN_COULOMBS | noise WINDOW_SECONDS GAIN_FREQUENCY_HZ | loop FILE... | "
+                           "settle FILE RAMP_END_SECONDS ...")
 
 
 if __name__ == "__main__":

@@ -24,7 +24,7 @@ def main(source, target):
     axes[0].set_ylabel("IN (V)")
     for name in ("GATE", "RESET_N", "SAMPLE"):
         axes[1].plot(time, waves[name], label=name)
-    axes[1].set_ylabel("3.3 V logic")
+    axes[1].set_ylabel("logic (V)")
     axes[1].legend(loc="upper right", fontsize=8)
     axes[2].plot(time, waves["INT"], label="INT")
     axes[2].plot(time, waves["OUT"], label="OUT")

@@ -6,7 +6,9 @@ Apugate delay from threshold crossing to gate open, and its walk from 1 to 100 p
 vvth vth_board 0 {1.2 - threshold}
 xevent anode pmt_pulse charge={photoelectrons*0.2p} start=20n
 vkeep keep_source 0 0
-vsample sample_source 0 0
+* The hold tracks, so that the operating point finds a defined hold node. Holding, its DC level would
+* rest on switch leakage alone, and some mismatch samples then gave no operating point.
+vsample sample_source 0 {vddd}
 varm arm_source 0 0
 vread read_source 0 0
 

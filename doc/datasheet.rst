@@ -32,7 +32,7 @@ C_net (R1 || R2) = 100 ns and half of the charge reaches the 10 pF feedback capa
 - **Re-arm.** ARM is the synchronised gate held one more cycle, so reset waits for the sequencer. The
   monostable ignores comparator edges while RESET_N is high and for 500 ns after it falls, so a following
   hit is either taken whole or not at all.
-- **Pedestal.** READ_REQ asks for a pedestal. Once no result waits and the gate has been low for 32
+- **Pedestal.** READ_REQ asks for a pedestal. Once no result waits and the gate has been low for 40
   cycles, the sequencer pulses READ_TRIG, which forces the comparator and opens a gate with no charge, and
   strobes itself PEDESTAL_DELAY cycles later. The result is flagged by HIT with PEDESTAL high. If no gate
   opens within 4 cycles the request is dropped. External strobes are ignored from READ_TRIG until the
@@ -40,8 +40,8 @@ C_net (R1 || R2) = 100 ns and half of the charge reaches the 10 pF feedback capa
 - **Power-up.** level_up holds its outputs low while VDDD is below about 0.7 V, and GATE reaches the
   sequencer inverted, so a missing VDD reads as no gate. After reset the sequencer tracks the reset level
   once for 40 cycles, so the hold capacitor starts from a valid level. With the 1 MOhm board return the
-  100 nF coupling capacitor charges for about 53 ms after power-up, and IN sits past the threshold for that
-  time, so the channel is blind then.
+  100 nF coupling capacitor charges for tens of milliseconds after power-up, and IN sits past the
+  threshold meanwhile, so the channel is blind then. The plan estimates 53 ms, and no run covers it yet.
 
 Ports
 -----
@@ -109,13 +109,102 @@ Ports
 Results
 -------
 
-RESULTS_DATASHEET
+The figures come from ``signoff run signoff/apugate.toml`` on the schematic, at the corners tt (3.3 V,
+27 C), slow_cold (ss, res and cap wcs, 3.0 V, -20 C) and fast_hot (ff, res and cap bcs, 3.6 V, 85 C).
+Delay and walk are the worst of -20, 27 and 85 C at each corner, and droop is taken at 85 C. The offset
+is the sigma over 40 fixed-seed mismatch samples at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - INL, 0.2 to 20 pC (% FS)
+     - at most 1
+     - 0.0089
+     - 0.0096
+     - 0.0079
+   * - Delay, 1 pe (ns)
+     - at most 10
+     - 4.37
+     - 5.14
+     - 3.77
+   * - Walk, 1 to 100 pe (ns)
+     - at most 6
+     - 1.89
+     - 2.32
+     - 1.56
+   * - Threshold offset sigma (mV)
+     - at most 1.5
+     - 1.00
+     -
+     -
+   * - Input-referred noise (pC rms)
+     - at most 0.02
+     - 0.0022
+     - 0.0021
+     - 0.0022
+   * - Hold droop at 85 C (uV/us)
+     - at most 5
+     - 0.0085
+     - 0.0095
+     - 0.0093
+   * - Quiescent power (mW)
+     - at most 15
+     - 5.47
+     -
+     -
+   * - Gain, 2 to 10 pC (mV/pC)
+     - 47.5 to 52.5 at tt, 42.5 to 57.5
+     - 49.51
+     - 44.96
+     - 55.04
+   * - Integrator phase margin (deg)
+     - at least 60
+     - 89.1
+     - 92.9
+     - 85.1
+   * - Hold buffer phase margin (deg)
+     - at least 60
+     - 78.1
+     - 81.8
+     - 73.7
+   * - Bias start-up (us)
+     - at most 20
+     - 0.64
+     - 0.81
+     - 0.60
+
+Notes on the figures:
+
+- The gain follows the cap_cmim corner of the 10 pF feedback capacitor (10% high at wcs), since the
+  divider's ratio does not move with the rppd corner. The single-photoelectron fit calibrates it.
+- The noise is read at INT with the hold idle, and so leaves out the hold's kT/C on 3 pF (37 uV, or
+  0.0007 pC at 27 C) and its buffer. We checked once on a lone rppd that .noise gives its thermal noise.
+- The loop benches read the loop gain from each amplifier's error voltage, because both loops close
+  inside their cells. While designing, a true break at the input pair in a flattened copy of the
+  integrator gave phase margins about 8 degrees lower (81 deg at tt, 77 deg at fast_hot), and within 3
+  degrees for the buffer. Those copies are not kept as benches.
+- The comparator fires about 1 mV early on average, so the threshold on IN sits near -6 mV against the
+  -7 mV set on VTH. The offset row counts only the spread about that mean.
+- The monostable's hold-off is made from the bias current, so it follows the bias block's spread
+  (7.4 uA at slow_cold to 14 uA at fast_hot). READ_TRIG waits 40 cycles after the gate to cover it.
+- channel_gain also holds 2 pC after 10 pC, 2 pC strobed at 1.5 us and at 0.1 us, and a pedestal, and
+  checks that a hit just after an unstrobed gate is not taken. Those figures are in its log and in the
+  project's own rows of signoff/apugate.toml.
 
 .. image:: waveforms.png
 
-The waveforms are those of ``make`` at typical on 1, 10 and 100 photoelectrons (schematic).
+The waveforms are those of ``make`` at typical on 1, 10 and 100 photoelectrons, from the schematic. The
+picture is generated: ``make`` writes it to build/demo/waveforms.png with benches/plot_waveforms.py, and
+doc/waveforms.png is a copy of it.
 
 Open items
 ----------
 
-OPEN_ITEMS
+The model and its row, the sequencer's own bench, reset test and flow, and the drawn core with its
+extracted runs are not built yet. No figure here comes from the model or from an extracted layout. Each
+open item is listed, with its reason, in signoff/pending.

@@ -25,7 +25,7 @@ Review of the plan
        reset is its complement). ARM is the synchronised gate held one more cycle. The gate lasts
        at least 1.7 us at every corner.
      - channel_gain's event strobed at 1.5 us (late_strobe_mv). The sequencer case with the gate
-       falling one cycle before and after the strobe is not written yet and is listed in
+       falling one cycle before and after the strobe is not written yet, and is listed in
        signoff/pending with the sequencer bench.
    * - 2
      - serious
@@ -34,7 +34,7 @@ Review of the plan
      - Offsets are sized by area (integrator 0.8 mV, comparator 1.1 mV). The offset row is measured
        on IN with the divider and the integrator connected. The strobe latency is fixed and the
        pedestal uses the same latency.
-     - comparator_offset over 40 fixed seeds; channel_gain's late-strobe event.
+     - comparator_offset over 40 fixed seeds and channel_gain's late-strobe event.
    * - 3
      - serious
      - In the integrating state nothing closes the amplifier's DC loop, so .noise linearises a
@@ -42,12 +42,12 @@ Review of the plan
      - The noise bench closes a slow servo from OUT to IN through 100 MOhm after a 1 Hz pole and fails
        unless INT is within 10 mV of 1.7 V. The output noise is weighted by the window from gate
        opening to hold.
-     - noise (int_op_v, noise_pc); tests/test_measure.py for the weighting.
+     - noise (int_op_v, noise_pc) and tests/test_measure.py for the weighting.
    * - 4
      - moderate
      - HIT rose with SAMPLE, while OUT was still settling into 15 pF.
      - HIT rises 4 cycles after KEEP falls.
-     - channel_gain (hit_settle_mv); tests/sequencer_cases_tb.sv.
+     - channel_gain (hit_settle_mv) and tests/sequencer_cases_tb.sv.
    * - 5
      - moderate
      - The hold capacitor's previous result kicks the summing node when sampling starts.
@@ -57,8 +57,9 @@ Review of the plan
      - moderate
      - Re-arming lifts IN by up to 16 mV for 100 ns, so a small hit just after is lost or clipped.
      - The monostable ignores comparator edges while RESET_N is high and for 500 ns after it falls.
-     - The 20 pC event followed by 2 pC at 50, 300 and 600 ns is not simulated yet; listed in
-       signoff/pending (corner_crossings).
+     - The monostable's block runs of an edge inside and after the hold-off, made while designing it.
+       The channel run of a 20 pC event followed by 2 pC at 50, 300 and 600 ns is not written yet, and
+       is listed in signoff/pending (corner_crossings).
    * - 7
      - moderate
      - With HIT set, the old event was read as the pedestal.
@@ -70,8 +71,9 @@ Review of the plan
      - With VDDD at 0 the level shifters keep random states.
      - level_up holds its outputs low while VDDD is below 0.7 V, and GATE reaches the sequencer
        inverted.
-     - The block runs of level_up with VDDD at 0 and ramping. The channel run that ramps VDDD 20 us
-       after VDD is not written yet; listed in signoff/pending (corner_crossings).
+     - level_up's block runs with VDDD at 0 and ramping, made while designing it and not kept as a
+       bench. The channel run that ramps VDDD 20 us after VDD is not written yet, and is listed in
+       signoff/pending (corner_crossings).
    * - 9
      - moderate
      - The droop bench would have simulated 220 us under a 40 MHz clock.
@@ -81,7 +83,7 @@ Review of the plan
      - moderate
      - The lost-charge figures did not follow from the delay budget, and two gain terms were missing.
      - The plan's figures were corrected. The model takes the loss and both terms from block runs.
-     - The model row, not built yet; listed in signoff/pending.
+     - The model row, which is not built yet and is listed in signoff/pending.
 
 Second review
 -------------
@@ -105,7 +107,7 @@ Second review
        charge.
      - SAMPLE and KEEP stay high until the synchronised gate has been open for 32 cycles, for events
        and pedestals alike.
-     - channel_gain's 2 pC event strobed at 0.1 us (early_strobe_mv); tests/sequencer_cases_tb.sv.
+     - channel_gain's 2 pC event strobed at 0.1 us (early_strobe_mv) and tests/sequencer_cases_tb.sv.
    * - 3
      - STROBE had no synchroniser, so SAMPLE and KEEP could capture different values.
      - STROBE, READ_REQ and CLEAR pass two flip-flops, and the sequencer acts on STROBE's rising
@@ -115,9 +117,10 @@ Second review
    * - 4
      - A pedestal request waiting for a gate to end was served inside the monostable's hold-off and
        always dropped.
-     - READ_TRIG waits until the synchronised gate has been low for 32 cycles, which covers ARM and a
-       hold-off of up to 700 ns.
-     - tests/sequencer_cases_tb.sv (request pending at gate end, hold-off modelled).
+     - READ_TRIG waits until the synchronised gate has been low for 40 cycles, which covers ARM and a
+       hold-off of up to about 900 ns.
+     - tests/sequencer_cases_tb.sv (request pending at gate end, hold-off modelled) and channel_gain's
+       pedestal asked for during an unstrobed gate (pedestal_served).
    * - 5
      - HIT did not tell a pedestal from an event, and strobes were accepted during a pedestal gate.
      - A PEDESTAL output, valid with HIT, is set only by the internal strobe. External strobes are

@@ -16,6 +16,29 @@ Sequencer
   NMOS-input buffer up to 1.3 V through 5 kOhm. After reset the sequencer now tracks the reset level once
   for 40 cycles, and the first event reads as every later one.
 
+Comparator
+----------
+
+- **Slow first cut.** The first comparator took 7.6 to 9.9 ns at one photoelectron against its 6 ns
+  budget. The first stage now has rppd loads for a gain of 10, which lets the second stage be a small,
+  fast PMOS pair.
+- **No output clamp.** Without a clamp the second stage swung rail to rail and the comparator took
+  14.6 ns. A shorted inverter now holds the second stage's output within about 0.2 V of the trip point
+  of the following inverter, which is its replica.
+- **Headroom at fast_hot.** The second stage lost headroom at fast_hot, which gave 17.9 mV of systematic
+  offset, and it failed again with IBIAS 20% low. Its pair's bulk moved from the tail to VDD, which
+  fixed both.
+
+Monostable
+----------
+
+- **Differentiator below ground.** The differentiator node swung to -2.1 V on CMP's falling edge. A
+  clamp now holds it at -1.4 V.
+- **Gate glitch at power-up.** GATE glitched to 1 V during a fast supply ramp. A 20 fF capacitor on the
+  latch holds it low.
+- **Mismatch of the timers.** The gate length varied by 1.8% sigma and the hold-off by 5% before the
+  mirrors and the hold-off's current sink were resized. They now vary by 0.8% and 1%.
+
 Integrator
 ----------
 
@@ -55,3 +78,20 @@ Level shifters
   and pull-downs of 10 um give 2.05 ns.
 - **Glitch at power-up.** Y rose to 2.7 V during a 1 us VDD ramp with VDDD at 0, because the VDDD-good
   detector's weak pull-up was too slow. A 54 fF cap_cmim from VDD to the detector node holds it.
+
+Benches
+-------
+
+- **Latch set at the operating point.** The timing bench at slow_cold and 85 C saw no gate open on any
+  pulse. The operating point had found the monostable's latch half set, and the gate then latched high
+  before the pulse came. The latch is bistable, so the operating point alone cannot choose its state.
+  The benches now start it reset with an initial condition, as a supply ramp brings it up.
+- **Floating hold node at the operating point.** With the hold idle, some mismatch samples of the offset
+  bench found no operating point. The hold node's DC level rests on switch leakage alone, and the buffer
+  closes a loop through that leakage. The benches that use no sequencer now keep the hold tracking.
+- **Singular divider node.** The timing bench at tt and -20 C found a singular matrix inside a divider
+  resistor at the operating point. A shunt of 1 POhm from every node to ground (rshunt) cleared it.
+- **Collapsed time step on a slow ramp.** One mismatch sample of the offset bench stopped with a time step
+  of 6e-21 s while the threshold ramped through IN at 2 mV/us, before its comparator fired. The same
+  sample fired cleanly on a ramp of 10 mV/us, which the bench now uses, and the bench stops once the
+  comparator has fired. The cause of the collapse was not found.

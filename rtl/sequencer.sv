@@ -6,7 +6,7 @@ module sequencer #(
     parameter int GATE_SETTLE    = 32,  // SAMPLE stays high until the gate has been open this long
     parameter int KEEP_TAIL      = 2,   // KEEP outlasts SAMPLE by this much, so reset never races the hold
     parameter int HIT_DELAY      = 4,   // OUT settles into its load before HIT
-    parameter int READ_WAIT      = 32,  // gate low this long before READ_TRIG, beyond ARM and the hold-off
+    parameter int READ_WAIT      = 40,  // gate low this long before READ_TRIG, beyond ARM and the hold-off
     parameter int TRIG_CYCLES    = 2,
     parameter int TRIG_TIMEOUT   = 4,
     parameter int TRACK_CYCLES   = 40   // first track after reset, from an empty hold capacitor

@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-from measure import MeasureError, charge_gain, inl_percent, read_columns, window_noise  # noqa: E402
+from measure import MeasureError, charge_gain, inl_percent, phase_margin, read_columns, settle_time, window_noise  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 
@@ -77,6 +77,79 @@ def test_charge_gain_of_an_ideal_integrator():
     real = [0.0] * 3
     imaginary = [-1 / (2 * math.pi * f * 10e-12) for f in frequencies]
     assert charge_gain(frequencies, real, imaginary, 1e5) == pytest.approx(1e11, rel=1e-9)
+
+
+# LOOPS
+def two_pole_loop(gain, first, second, count=400):
+    frequencies = [10 ** (1 + 8 * n / count) for n in range(count + 1)]
+    values = [gain / ((1 + 1j * f / first) * (1 + 1j * f / second)) for f in frequencies]
+    return frequencies, [v.real for v in values], [v.imag for v in values]
+
+
+def two_pole_margin(gain, first, second):
+    low, high = first, 1e12
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if gain / abs((1 + 1j * middle / first) * (1 + 1j * middle / second)) > 1:
+            low = middle
+        else:
+            high = middle
+    return 180 - math.degrees(math.atan(low / first)) - math.degrees(math.atan(low / second))
+
+
+def test_phase_margin_of_two_poles():
+    for second in (1e6, 1e7, 1e8):
+        found = phase_margin(*two_pole_loop(1e5, 100, second))
+        assert found == pytest.approx(two_pole_margin(1e5, 100, second), abs=0.2)
+
+
+def test_phase_margin_of_a_single_pole_is_ninety():
+    assert phase_margin(*two_pole_loop(1e4, 1e3, 1e15)) == pytest.approx(90, abs=0.1)
+
+
+def test_phase_margin_follows_the_phase_past_180_degrees():
+    frequencies, real, imaginary = two_pole_loop(1e5, 100, 1e6)
+    third = [1 / (1 + 1j * f / 2e6) ** 2 for f in frequencies]
+    values = [complex(x, y) * z for x, y, z in zip(real, imaginary, third)]
+    assert phase_margin(frequencies, [v.real for v in values], [v.imag for v in values]) < 0
+
+
+def test_loop_command_takes_the_worse_state_in_any_order(tmp_path):
+    for name, second in (("fast.txt", 1e8), ("slow.txt", 2e6)):
+        frequencies, real, imaginary = two_pole_loop(1e5, 100, second)
+        (tmp_path / name).write_text("".join(f"{f} {x} {y}\n" for f, x, y in zip(frequencies, real, imaginary)))
+    expected = two_pole_margin(1e5, 100, 2e6)
+    for order in (["fast.txt", "slow.txt"], ["slow.txt", "fast.txt"]):
+        done = subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), "loop", *order],
+                              env=os.environ | {"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+        assert done.returncode == 0
+        assert float(done.stdout.split("=")[1]) == pytest.approx(expected, abs=0.2)
+
+
+def test_phase_margin_refuses_a_loop_that_never_crosses():
+    frequencies = [1e3, 1e4, 1e5]
+    with pytest.raises(MeasureError):
+        phase_margin(frequencies, [10.0, 10.0, 10.0], [0.0, 0.0, 0.0])
+
+
+# START-UP
+def test_settle_time_of_an_exponential():
+    # 1 - exp(-x) comes within 2% of its end at x = ln(50) = 3.912 time constants.
+    times = [n * 1e-8 for n in range(8001)]
+    values = [0.0 if t < 1e-6 else -10e-6 * (1 - math.exp(-(t - 1e-6) / 1e-6)) for t in times]
+    assert settle_time(times, values, 1e-6) == pytest.approx(math.log(50) * 1e-6, rel=0.01)
+
+
+def test_settle_time_counts_from_the_end_of_the_ramp():
+    times = [n * 1e-8 for n in range(8001)]
+    values = [0.0 if t < 30e-6 else 10e-6 for t in times]
+    assert settle_time(times, values, 20e-6) == pytest.approx(10e-6, abs=2e-8)
+    assert settle_time(times, values, 40e-6) == 0
+
+
+def test_settle_time_refuses_a_dead_circuit():
+    with pytest.raises(MeasureError):
+        settle_time([n * 1e-6 for n in range(100)], [0.0] * 100, 1e-6)
 
 
 # FILES

@@ -22,7 +22,27 @@ charge lost before the gate opens stays small and proportional to the pulse.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is the worst over the corners tt, slow_cold and fast_hot, from
+`signoff run signoff/apugate.toml` on the schematic (no part of the channel is drawn yet). The offset is
+the sigma over 40 fixed-seed mismatch samples at tt.
+
+| row | limit | worst | where |
+|---|---|---|---|
+| INL, 0.2 to 20 pC | at most 1% FS | 0.0096% FS | slow_cold |
+| delay, threshold crossing to gate open, 1 pe | at most 10 ns | 5.14 ns | slow_cold at 85 C |
+| walk, 1 to 100 pe | at most 6 ns | 2.32 ns | slow_cold at 85 C |
+| threshold offset sigma on IN | at most 1.5 mV | 1.00 mV | tt, 40 samples |
+| input-referred noise, .noise estimate | at most 0.02 pC rms | 0.0022 pC rms | fast_hot |
+| hold droop over 100 us at 85 C | at most 5 uV/us | 0.0095 uV/us | slow_cold at 85 C |
+| quiescent power | at most 15 mW | 5.47 mW | tt |
+| gain at typical, 2 to 10 pC | 47.5 to 52.5 mV/pC | 49.51 mV/pC | tt |
+| gain at every corner | 42.5 to 57.5 mV/pC | 44.96 to 55.04 mV/pC | slow_cold, fast_hot |
+| integrator phase margin | at least 60 deg | 85.1 deg | fast_hot |
+| hold buffer phase margin into 15 pF | at least 60 deg | 73.7 deg | fast_hot |
+| bias start-up | at most 20 us | 0.81 us | slow_cold |
+
+The model, the sequencer's own bench, reset test and flow, and the drawn core are not built yet. Their
+rows, and every other open item, are listed in signoff/pending, which CI prints after the sign-off run.
 
 ## Building and testing
 
