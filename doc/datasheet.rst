@@ -106,6 +106,43 @@ Ports
      -
      - 3.3 V analog, 1.2 V logic, ground
 
+Blocks
+------
+
+Each leaf block is an xschem schematic in xschem/, and spice/channel.spice joins them. The currents are
+from VDD at typical, from the blocks' own runs made while designing them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Circuit
+     - Current
+   * - divider
+     - R1 and R2, four interleaved 5 kOhm rppd units each (2 um wide), ratio sigma 0.07%
+     -
+   * - comparator
+     - PMOS pair (200/1 um) with rppd loads, a small PMOS second stage, a replica clamp, and a NOR with
+       READ_TRIG's level-shifted TRIG
+     - 429 uA
+   * - monostable
+     - differentiator set path into an SR latch, C2 (2.42 pF) discharged by a quarter of the RMONO
+       current against VDD/3, the 500 ns hold-off, and RESET_N from GATE, ARM and KEEP
+     - 50 uA
+   * - integrator
+     - two-stage Miller amplifier, PMOS pair (300/1.5 um), Cf 10 pF cap_cmim, complementary reset switch
+     - 700 uA
+   * - sample_hold
+     - 5 kOhm rppd, complementary T-switch with its middle node driven from OUT, Ch 3 pF, two-stage
+       follower with an NMOS pair
+     - 487 uA
+   * - bias
+     - PMOS beta multiplier (5 uA a branch) with start-up, four 10 uA outputs
+     - 50 uA
+   * - level_up, level_down
+     - cross-coupled shifter with a VDDD-good detector, and an HV inverter on VDDD
+     - under 1 uA each
+
 Results
 -------
 
