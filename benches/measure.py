@@ -59,7 +59,12 @@ def window_noise(frequencies, densities, window):
         raise MeasureError("the noise spectrum's frequencies must rise from above zero")
     if window <= 0:
         raise MeasureError("the window must be longer than zero")
-    weighted = [(4 * math.sin(math.pi * f * window) ** 2) * d * d for f, d in zip(frequencies, densities)]
+    # Where the points lie further apart than an eighth of the weighting's period 1/WINDOW, its ripple
+    # is not resolved, so its mean of 2 stands in.
+    steps = [b - a for a, b in zip(frequencies, frequencies[1:])] + [frequencies[-1] - frequencies[-2]]
+    weights = [2.0 if step > 1 / (8 * window) else 4 * math.sin(math.pi * f * window) ** 2
+               for f, step in zip(frequencies, steps)]
+    weighted = [w * d * d for w, d in zip(weights, densities)]
     total = sum((b - a) * (wa + wb) / 2 for a, b, wa, wb in zip(frequencies, frequencies[1:], weighted, weighted[1:]))
     return math.sqrt(total)
 

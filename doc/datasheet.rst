@@ -181,9 +181,9 @@ is the sigma over 40 fixed-seed mismatch samples at tt.
      -
    * - Input-referred noise (pC rms)
      - at most 0.02
-     - 0.0022
-     - 0.0021
-     - 0.0022
+     - 0.0027
+     - 0.0027
+     - 0.0027
    * - Hold droop at 85 C (uV/us)
      - at most 5
      - 0.0085

@@ -82,6 +82,12 @@ Level shifters
 Benches
 -------
 
+- **Noise weighting undersampled.** The window's weighting 4 sin^2(pi f T) ripples with a period of
+  1/T in frequency, and the noise bench's 20 points a decade step over that ripple above about 1 MHz.
+  On white noise the trapezoid sum then read 10% low, and the channel's noise 0.0022 pC instead of
+  0.0027 pC. Where the points lie further apart than an eighth of that period, the weighting's mean of
+  2 now stands in, and a test on a logarithmic sweep of white noise holds it to 3%.
+
 - **Latch set at the operating point.** The timing bench at slow_cold and 85 C saw no gate open on any
   pulse. The operating point had found the monostable's latch half set, and the gate then latched high
   before the pulse came. The latch is bistable, so the operating point alone cannot choose its state.

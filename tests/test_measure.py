@@ -59,6 +59,14 @@ def test_window_noise_of_white_noise():
     assert rms == pytest.approx(math.sqrt(2 * top) * density, rel=0.01)
 
 
+def test_window_noise_of_white_noise_on_a_log_sweep():
+    # Twenty points a decade, as the noise bench takes them, cannot resolve the ripple above about 1 MHz.
+    density, window = 1e-8, 1e-6
+    frequencies = [10 ** (3 + n / 20) for n in range(101)]
+    rms = window_noise(frequencies, [density] * len(frequencies), window)
+    assert rms == pytest.approx(math.sqrt(2 * 1e8) * density, rel=0.03)
+
+
 def test_window_noise_rejects_slow_noise():
     # Far below 1/T the two samples see the same noise, so it cancels.
     frequencies = [1e2 * (n + 1) for n in range(100)]

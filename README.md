@@ -32,7 +32,7 @@ the sigma over 40 fixed-seed mismatch samples at tt.
 | delay, threshold crossing to gate open, 1 pe | at most 10 ns | 5.14 ns | slow_cold at 85 C |
 | walk, 1 to 100 pe | at most 6 ns | 2.32 ns | slow_cold at 85 C |
 | threshold offset sigma on IN | at most 1.5 mV | 1.00 mV | tt, 40 samples |
-| input-referred noise, .noise estimate | at most 0.02 pC rms | 0.0022 pC rms | fast_hot |
+| input-referred noise, .noise estimate | at most 0.02 pC rms | 0.0027 pC rms | fast_hot |
 | hold droop over 100 us at 85 C | at most 5 uV/us | 0.0095 uV/us | slow_cold at 85 C |
 | quiescent power | at most 15 mW | 5.47 mW | tt |
 | gain at typical, 2 to 10 pC | 47.5 to 52.5 mV/pC | 49.51 mV/pC | tt |
