@@ -30,7 +30,7 @@ vclear clear_source 0 pwl(0 0 3.6u 0 3.601u {vddd} 3.7u {vddd} 3.701u 0
 + 17.1u 0 17.101u {vddd} 17.2u {vddd} 17.201u 0)
 vread read_source 0 pwl(0 0 20.5u 0 20.501u {vddd} 20.6u {vddd} 20.601u 0)
 
-.save v(OUT) v(HIT) v(PEDESTAL) v(IN) v(xchannel.xcore.gate) v(xchannel.xcore.int) v(xchannel.xcore.reset_n) v(xchannel.sample) v(xchannel.keep)
+.save v(OUT) v(HIT) v(PEDESTAL)
 .tran 2n 24.3u
 
 * HELD VALUES

@@ -121,32 +121,25 @@ def settle_time(times, values, ramp_end, tolerance=0.02, final_span=10e-6):
 def main(arguments):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     if arguments[:1] == ["inl"] and len(arguments) == 2:
-        rows = read_columns(folder / "inl_points.txt", 2)
-        charges, volts = [row[0] for row in rows], [row[1] for row in rows]
+        charges, volts = zip(*read_columns(folder / "inl_points.txt", 2))
         print(f"inl_pct = {inl_percent(charges, volts, float(arguments[1])):.6g}")
     elif arguments[:1] == ["noise"] and len(arguments) == 3:
-        noise = read_columns(folder / "noise_spectrum.txt", 2)
-        response = read_columns(folder / "charge_response.txt", 3)
-        rms = window_noise([row[0] for row in noise], [row[1] for row in noise], float(arguments[1]))
-        gain = charge_gain([row[0] for row in response], [row[1] for row in response], [row[2] for row in response],
-                           float(arguments[2]))
+        rms = window_noise(*zip(*read_columns(folder / "noise_spectrum.txt", 2)), float(arguments[1]))
+        gain = charge_gain(*zip(*read_columns(folder / "charge_response.txt", 3)), float(arguments[2]))
         print(f"noise_out_uv = {rms * 1e6:.6g}")
         print(f"charge_gain_mv_pc = {gain * 1e-9:.6g}")
         print(f"noise_pc = {rms / gain * 1e12:.6g}")
     elif arguments[:1] == ["loop"] and len(arguments) >= 2:
-        margins = []
-        for name in arguments[1:]:
-            rows = read_columns(folder / name, 3)
-            margins.append(phase_margin([row[0] for row in rows], [row[1] for row in rows], [row[2] for row in rows]))
+        margins = [phase_margin(*zip(*read_columns(folder / name, 3))) for name in arguments[1:]]
         print(f"pm_deg = {min(margins):.6g}")
     elif arguments[:1] == ["settle"] and len(arguments) >= 3 and len(arguments) % 2 == 1:
         worst = 0.0
         for name, ramp_end in zip(arguments[1::2], arguments[2::2]):
-            rows = read_columns(folder / name, None)
-            if len(rows[0]) % 2:
+            columns = list(zip(*read_columns(folder / name, None)))
+            if len(columns) % 2:
                 raise MeasureError(f"{name} does not hold pairs of time and current")
-            for column in range(1, len(rows[0]), 2):
-                worst = max(worst, settle_time([row[0] for row in rows], [row[column] for row in rows], float(ramp_end)))
+            for current in columns[1::2]:
+                worst = max(worst, settle_time(columns[0], current, float(ramp_end)))
         print(f"settle_us = {worst * 1e6:.6g}")
     else:
         raise MeasureError("usage: measure.py inl SPAN_COULOMBS | noise WINDOW_SECONDS GAIN_FREQUENCY_HZ | loop FILE... | "
