@@ -32,6 +32,16 @@ $(BUILD)/rtl/sequencer.vvp: rtl/sequencer_cosim.sv rtl/sequencer.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $^
 
+# FLOW
+# The sequencer through the stock OpenROAD flow in build/flow, and the channel's bridges from its result.
+# spice/sequencer_edges.spice is committed, so the channel benches do not wait for the flow.
+.PHONY: flow edges
+flow:
+	flow/run.sh
+
+edges: flow
+	python3 flow/edges.py
+
 # LAYOUT
 # Magic runs each cell's script in the build folder, where it leaves its .mag files. Magic goes on after
 # an error in a sourced script, so its log is searched for one.
@@ -58,9 +68,10 @@ $(BUILD)/layout/layout.png: $(LAYOUTS) layout/plot_layout.py
 # The channel at typical on three events, run by plain ngspice on copies of the decks with $ROOT filled in.
 demo: $(DEMO)/waveforms.png
 
-$(DEMO)/waveforms.png: $(NETLISTS) $(BUILD)/rtl/sequencer.vvp spice/channel.spice benches/demo.sp benches/board.spice benches/channel_bench.spice benches/plot_waveforms.py
+$(DEMO)/waveforms.png: $(NETLISTS) $(BUILD)/rtl/sequencer.vvp spice/channel.spice spice/sequencer_edges.spice benches/demo.sp benches/board.spice benches/channel_bench.spice benches/plot_waveforms.py
 	@mkdir -p $(DEMO)/benches $(DEMO)/spice
 	sed 's|\$$ROOT|$(CURDIR)|g' spice/channel.spice > $(DEMO)/spice/channel.spice
+	cp spice/sequencer_edges.spice $(DEMO)/spice/
 	cp benches/board.spice benches/channel_bench.spice $(DEMO)/benches/
 	printf 'set num_threads=1\nset ng_nomodcheck\n' > $(DEMO)/benches/.spiceinit
 	for model in psp103 psp103_nqs r3_cmc mosvar; do echo "osdi $(OSDI)/$$model.osdi" >> $(DEMO)/benches/.spiceinit; done
@@ -70,17 +81,26 @@ $(DEMO)/waveforms.png: $(NETLISTS) $(BUILD)/rtl/sequencer.vvp spice/channel.spic
 	  echo ".option method=gear reltol=1e-4"; \
 	  for cell in $(NETLISTS); do echo ".include $(CURDIR)/$$cell"; done; \
 	  tail -n +2 benches/demo.sp; } > $(DEMO)/benches/demo.sp
-	cd $(DEMO)/benches && ngspice -b demo.sp > demo.log 2>&1; status=$$?; grep '^held_' demo.log; \
+	cd $(DEMO)/benches && ngspice -b demo.sp > demo.log 2>&1; status=$$?; grep -E '^(held_|in_lowest)' demo.log; \
 	  if [ $$status -ne 0 ] || grep -q '^Error' demo.log || [ $$(grep -c '^held_' demo.log) -ne 3 ]; then \
 	    echo "Error: the demo run failed; see $(DEMO)/benches/demo.log"; exit 1; fi
 	python3 benches/plot_waveforms.py $(DEMO)/benches/waveforms.txt $@
 
 # TEST
 # What CI runs: the measurement tests, then every sign-off configuration whole, then the open items.
+# The other configurations run beside the channel's, whose last runs leave most cores idle, and their
+# logs are printed once all have ended.
 test: all
 	python3 -m pytest -q tests
-	for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config || exit 1; done
+	@rm -rf $(BUILD)/test; mkdir -p $(BUILD)/test
+	@status=0; others=""; \
+	for config in signoff/*.toml; do case $$config in *.limits.toml|signoff/apugate.toml) continue;; esac; \
+	  name=$$(basename $$config .toml); others="$$others $$name"; \
+	  signoff run $$config > $(BUILD)/test/$$name.log 2>&1 & echo $$! > $(BUILD)/test/$$name.pid; done; \
+	echo "signoff run signoff/apugate.toml"; signoff run signoff/apugate.toml || status=1; \
+	for name in $$others; do wait $$(cat $(BUILD)/test/$$name.pid) || status=1; \
+	  echo "signoff run signoff/$$name.toml"; cat $(BUILD)/test/$$name.log; done; \
+	exit $$status
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
@@ -107,3 +127,35 @@ crossings: $(NETLISTS) $(BUILD)/rtl/sequencer.vvp
 	@cat $(CROSSING_RUNS)/results.txt
 	@if grep -q 'not run' $(CROSSING_RUNS)/results.txt; then \
 	  echo "Error: some runs at the crossings failed or do not exist; see $(CROSSING_RUNS)/results.txt"; exit 1; fi
+
+# RECORDS
+# Records too long for CI come from the model, with the block figures of the model bench at each corner,
+# and the transistor points from the inl bench at tt. The hold's noise for the datasheet's total comes
+# from benches/records.toml. The sign-off runs go four at a time. Each run is judged against every row of
+# its configuration at that corner, and the tt-only model row misses at the other corners, so a run is
+# taken when it printed its figures.
+RECORDS := $(BUILD)/records
+RECORD_CORNERS := tt slow_cold fast_hot
+MODEL_SOURCES := model/apugate_channel.sv model/channel_tb.sv model/model_bench.py model/characterise.py model/channel_run.sp rtl/sequencer.sv
+
+.PHONY: records
+records: $(RECORDS)/transfer.png $(RECORDS)/timing.png $(RECORDS)/walk.txt
+
+$(RECORDS)/runs.done: $(NETLISTS) $(EXTRACTED) $(BUILD)/rtl/sequencer.vvp $(MODEL_SOURCES) benches/inl.sp benches/hold_noise.sp benches/records.toml
+	@rm -rf $(RECORDS); mkdir -p $(RECORDS)
+	{ for corner in $(RECORD_CORNERS); do echo signoff/apugate.toml model $$corner; done; \
+	  echo signoff/apugate.toml inl tt; echo benches/records.toml hold_noise tt; } | \
+	  xargs -P 4 -L 1 sh -c 'signoff sim -j 1 $$0 $$1 --corner $$2 --out $(RECORDS)/$$1_$$2 > $(RECORDS)/$$1_$$2.log 2>&1; \
+	    grep -q -E "^$$1 $$2: [a-z_0-9]+=" $(RECORDS)/$$1_$$2.log || \
+	    { echo "Error: $$1 at $$2 gave no figures; see $(RECORDS)/$$1_$$2.log"; exit 255; }'
+	@grep -h -E '^(model|inl|hold_noise) [a-z_]+: [a-z_0-9]+=' $(RECORDS)/*.log
+	touch $@
+
+$(RECORDS)/transfer.txt $(RECORDS)/walk.txt: $(RECORDS)/%.txt: $(RECORDS)/runs.done
+	python3 model/model_bench.py record $* $(RECORDS)/model_tt/spec/model/tt/blocks/parameters.txt $@
+
+$(RECORDS)/transfer.png: $(RECORDS)/transfer.txt model/plot_records.py
+	python3 model/plot_records.py transfer $< $(RECORDS)/inl_tt/spec/inl/tt/inl_points.txt $@
+
+$(RECORDS)/timing.png: $(RECORDS)/runs.done model/plot_records.py
+	python3 model/plot_records.py timing $@ $(foreach corner,$(RECORD_CORNERS),$(RECORDS)/model_$(corner)/spec/model/$(corner)/blocks/parameters.txt)

@@ -21,6 +21,8 @@ foreach count 1 10 100
   echo "held_$count = $&held V"
   let index = index + 1
 end
+meas tran in_lowest min v(IN) from=8.6u to=9u
+echo "in_lowest_20pc = $&in_lowest V"
 wrdata waveforms.txt v(IN) v(xchannel.xcore.gate) v(xchannel.xcore.reset_n) v(xchannel.sample) v(xchannel.xcore.int) v(OUT) v(HIT)
 .endc
 .end

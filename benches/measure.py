@@ -33,8 +33,8 @@ def read_columns(path, count):
 
 
 # LINEARITY
-def inl_percent(charges, volts, span):
-    """Largest residual from the least-squares line, as a percentage of the line's rise over 0 to SPAN."""
+def residuals_percent(charges, volts, span):
+    """Each point's residual from the least-squares line, as a percentage of the line's rise over 0 to SPAN."""
     if len(charges) != len(volts) or len(charges) < 3:
         raise MeasureError("the fit needs at least three charges, each with its held voltage")
     if len(set(charges)) != len(charges):
@@ -46,8 +46,12 @@ def inl_percent(charges, volts, span):
     slope = sum((q - mean_charge) * (v - mean_volts) for q, v in zip(charges, volts)) / spread
     if slope <= 0:
         raise MeasureError(f"the output falls with charge (slope {slope:.4g} V/C), so the channel or the data is wrong")
-    worst = max(abs(v - (mean_volts + slope * (q - mean_charge))) for q, v in zip(charges, volts))
-    return 100 * worst / (slope * span)
+    return [100 * (v - mean_volts - slope * (q - mean_charge)) / (slope * span) for q, v in zip(charges, volts)]
+
+
+def inl_percent(charges, volts, span):
+    """Largest residual from the least-squares line, as a percentage of the line's rise over 0 to SPAN."""
+    return max(abs(residual) for residual in residuals_percent(charges, volts, span))
 
 
 # NOISE

@@ -26,8 +26,8 @@ Review of the plan
        at least 1.7 us at every corner.
      - channel_gain's event strobed at 1.5 us (row strobe_latency), and gate_length at every corner
        (row gate_length), over 40 fixed seeds at fast_hot (row gate_length_mismatch) and at the four
-       crossings (doc/crossings.rst). The sequencer case with the gate falling one cycle before and after
-       the strobe is not written yet, and is listed in signoff/pending with the sequencer bench.
+       crossings (doc/crossings.rst). tests/sequencer_tb.sv has the gate falling one cycle before,
+       in and one cycle after the strobe's cycle (row sequencer_bench).
    * - 2
      - serious
      - The integrator's offset drives a current through the divider while the gate is open, so the
@@ -50,7 +50,7 @@ Review of the plan
      - moderate
      - HIT rose with SAMPLE, while OUT was still settling into 15 pF.
      - HIT rises 4 cycles after KEEP falls.
-     - channel_gain (hit_settle_mv) and tests/sequencer_cases_tb.sv.
+     - channel_gain (hit_settle_mv) and tests/sequencer_tb.sv.
    * - 5
      - moderate
      - The hold capacitor's previous result kicks the summing node when sampling starts.
@@ -67,7 +67,7 @@ Review of the plan
      - With HIT set, the old event was read as the pedestal.
      - READ_REQ is served only while BUSY is low and the gate has been low long enough, and is dropped
        if no gate rises within 4 cycles of READ_TRIG.
-     - tests/sequencer_cases_tb.sv (request during a strobed event).
+     - tests/sequencer_tb.sv (request during a strobed event).
    * - 8
      - moderate
      - With VDDD at 0 the level shifters keep random states.
@@ -84,7 +84,8 @@ Review of the plan
      - moderate
      - The lost-charge figures did not follow from the delay budget, and two gain terms were missing.
      - The plan's figures were corrected. The model takes the loss and both terms from block runs.
-     - The model row, which is not built yet and is listed in signoff/pending.
+     - The model bench (row model_gain at every corner), whose block runs give the core's delays, the
+       switch's on-resistance, the amplifier's gain and unity-gain frequency.
 
 Second review
 -------------
@@ -108,25 +109,25 @@ Second review
        charge.
      - SAMPLE and KEEP stay high until the synchronised gate has been open for 32 cycles, for events
        and pedestals alike.
-     - channel_gain's 2 pC event strobed at 0.1 us (early_strobe_mv) and tests/sequencer_cases_tb.sv.
+     - channel_gain's 2 pC event strobed at 0.1 us (early_strobe_mv) and tests/sequencer_tb.sv.
    * - 3
      - STROBE had no synchroniser, so SAMPLE and KEEP could capture different values.
      - STROBE, READ_REQ and CLEAR pass two flip-flops, and the sequencer acts on STROBE's rising
        edge. STROBE must be at least 30 ns wide. The internal pedestal strobe takes the same two
        cycles.
-     - tests/sequencer_cases_tb.sv (30 ns strobes at five phases).
+     - tests/sequencer_tb.sv (strobes at eight phases of the clock).
    * - 4
      - A pedestal request waiting for a gate to end was served inside the monostable's hold-off and
        always dropped.
      - READ_TRIG waits until the synchronised gate has been low for 40 cycles, which covers ARM and a
        hold-off of up to about 900 ns.
-     - tests/sequencer_cases_tb.sv (request pending at gate end, hold-off modelled) and channel_gain's
+     - tests/sequencer_tb.sv (request pending at gate end, hold-off modelled) and channel_gain's
        pedestal asked for during an unstrobed gate (pedestal_served).
    * - 5
      - HIT did not tell a pedestal from an event, and strobes were accepted during a pedestal gate.
      - A PEDESTAL output, valid with HIT, is set only by the internal strobe. External strobes are
        ignored from READ_TRIG until the pedestal is held or dropped.
-     - tests/sequencer_cases_tb.sv (request during a strobed event).
+     - tests/sequencer_tb.sv (request during a strobed event).
 
 Review of the first circuit
 ---------------------------

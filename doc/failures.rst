@@ -6,7 +6,7 @@ Each entry is a failure met while designing, with its cause and the fix now in t
 Sequencer
 ---------
 
-- **Pedestal trigger inside the hold-off.** The sequencer's case bench (tests/sequencer_cases_tb.sv)
+- **Pedestal trigger inside the hold-off.** The sequencer's case bench (now tests/sequencer_tb.sv)
   saw READ_TRIG 55 ns after the synchronised gate fell, while ARM still held the integrator out of
   reset. The count of cycles with the gate low was reset only on the falling edge, so in the cycle of
   that edge it still held its saturated value from before the gate. The counts of cycles with the

@@ -39,23 +39,33 @@ xup_read_trig VDD VDDD VSS read_trig read_trig_hv level_up
 xcore IN VTH VCM RMONO OUT gate_n keep sample arm read_trig VDD VDDD VSS channel_core
 
 * SEQUENCER
-* The RTL runs in Icarus under d_cosim. The bridges stand for the standard cells at the sequencer's edge:
-* inputs switch at half of VDDD after an input buffer's 50 ps, and outputs have the clock-to-Q delay and
-* edges of sg13g2_dfrbp_1 driving 23 fF at 1.2 V (typical Liberty, 0.1 ns clock slew).
-.model sequencer_input adc_bridge(in_low={0.5*vddd-0.01} in_high={0.5*vddd+0.01} rise_delay=50p fall_delay=50p)
-.model sequencer_clock_to_q d_buffer(rise_delay=290p fall_delay=260p input_load=0)
-.model sequencer_output dac_bridge(out_low=0 out_high={vddd} out_undef={0.5*vddd} t_rise=130p t_fall=100p)
-asequencer_in [CLEAR READ_REQ STROBE gate_n RST_N CLK] [d_clear d_read_req d_strobe d_gate_n d_rst_n d_clk] sequencer_input
+* The RTL runs in Icarus under d_cosim. The bridges stand for the routed sequencer's clock tree, input
+* buffers and output buffers, with the delays and edges that flow/edges.py takes from it.
+.include sequencer_edges.spice
+asequencer_in_clk [CLK] [d_clk] sequencer_input_clk
+asequencer_in_rst_n [RST_N] [d_rst_n] sequencer_input_rst_n
+asequencer_in_gate_n [gate_n] [d_gate_n] sequencer_input_gate_n
+asequencer_in_strobe [STROBE] [d_strobe] sequencer_input_strobe
+asequencer_in_read_req [READ_REQ] [d_read_req] sequencer_input_read_req
+asequencer_in_clear [CLEAR] [d_clear] sequencer_input_clear
 asequencer [d_clear d_read_req d_strobe d_gate_n d_rst_n d_clk] [q_pedestal q_hit q_read_trig q_arm q_sample q_keep] sequencer_rtl
-adelay_pedestal q_pedestal d_pedestal sequencer_clock_to_q
-adelay_hit q_hit d_hit sequencer_clock_to_q
-adelay_read_trig q_read_trig d_read_trig sequencer_clock_to_q
-adelay_arm q_arm d_arm sequencer_clock_to_q
-adelay_sample q_sample d_sample sequencer_clock_to_q
-adelay_keep q_keep d_keep sequencer_clock_to_q
-asequencer_out [d_pedestal d_hit d_read_trig d_arm d_sample d_keep] [PEDESTAL HIT read_trig arm sample keep] sequencer_output
+adelay_pedestal q_pedestal d_pedestal sequencer_clock_to_pedestal
+adelay_hit q_hit d_hit sequencer_clock_to_hit
+adelay_read_trig q_read_trig d_read_trig sequencer_clock_to_read_trig
+adelay_arm q_arm d_arm sequencer_clock_to_arm
+adelay_sample q_sample d_sample sequencer_clock_to_sample
+adelay_keep q_keep d_keep sequencer_clock_to_keep
+asequencer_out_pedestal [d_pedestal] [PEDESTAL] sequencer_output_pedestal
+asequencer_out_hit [d_hit] [HIT] sequencer_output_hit
+asequencer_out_read_trig [d_read_trig] [read_trig] sequencer_output_read_trig
+asequencer_out_arm [d_arm] [arm] sequencer_output_arm
+asequencer_out_sample [d_sample] [sample] sequencer_output_sample
+asequencer_out_keep [d_keep] [keep] sequencer_output_keep
 
 .ends channel
 
-* The vector ports of d_cosim list the most significant bit first.
-.model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
+* The vector ports of d_cosim list the most significant bit first. d_cosim adds its delay to every
+* output, 1 ns unless given. We give 300 ps, so the outputs switch that much later than in the routed
+* design. With 1 ps the analog solver's rejected steps reached Icarus after it had moved on, and the shim
+* printed time reversal errors at every gate edge.
+.model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=3e-10

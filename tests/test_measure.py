@@ -9,7 +9,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-from measure import MeasureError, charge_gain, inl_percent, phase_margin, read_columns, settle_time, window_noise  # noqa: E402
+from measure import (MeasureError, charge_gain, inl_percent, phase_margin, read_columns, residuals_percent,  # noqa: E402
+                     settle_time, window_noise)
 
 CASES = ROOT / "tests" / "cases"
 
@@ -184,3 +185,11 @@ def test_command_prints_the_figure(tmp_path):
                           env=os.environ | {"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
     assert done.returncode == 0
     assert float(done.stdout.split("=")[1]) == pytest.approx(10 / 3, rel=1e-5)
+
+
+def test_residuals_keep_their_sign():
+    # A bow of +1 mV in the middle of a 1 V over 10 pC line: the fit splits it two thirds to one third.
+    residuals = residuals_percent([0.0, 5e-12, 10e-12], [1.0, 1.501, 2.0], 10e-12)
+    assert residuals[1] == pytest.approx(2 / 3 * 0.1, rel=1e-3)
+    assert residuals[0] == pytest.approx(-1 / 3 * 0.1, rel=1e-3)
+    assert residuals[2] == pytest.approx(-1 / 3 * 0.1, rel=1e-3)

@@ -1,14 +1,85 @@
-import re
+import os
 import subprocess
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
+RUNNER = ROOT / "tests" / "run_sequencer_bench.sh"
 
 
-def test_sequencer_cases(tmp_path):
-    binary = tmp_path / "sequencer_cases"
-    subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(binary), str(ROOT / "tests" / "sequencer_cases_tb.sv"),
-                    str(ROOT / "rtl" / "sequencer.sv")], check=True)
-    done = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, check=True)
-    found = re.findall(r"(?m)^failures = (\d+)$", done.stdout)
-    assert found == ["0"], done.stdout
+def run_bench(bench, work=None, path=None):
+    environment = dict(os.environ)
+    environment.pop("SIGNOFF_DIR", None)
+    if work is not None:
+        environment["SIGNOFF_DIR"] = str(work)
+    if path is not None:
+        environment["PATH"] = f"{path}{os.pathsep}{environment['PATH']}"
+    return subprocess.run(["sh", str(RUNNER), bench], cwd=ROOT, env=environment, capture_output=True, text=True)
+
+
+def fake_tool(folder, name, script):
+    folder.mkdir(exist_ok=True)
+    tool = folder / name
+    tool.write_text("#!/bin/sh\n" + script)
+    tool.chmod(0o755)
+    return folder
+
+
+# BENCHES
+def test_sequencer_bench_passes(tmp_path):
+    done = run_bench("sequencer_tb", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout == "failures = 0\n", done.stderr
+    log = (tmp_path / "sequencer_tb.log").read_text()
+    assert log.count("not flagged") + log.count("held and flagged") == 3
+
+
+def test_reset_test_passes(tmp_path):
+    done = run_bench("sequencer_reset", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout == "unknown_outputs = 0\n", done.stderr
+
+
+def test_runner_works_without_signoff_folder():
+    done = run_bench("sequencer_reset")
+    assert done.returncode == 0, done.stderr
+    assert done.stdout == "unknown_outputs = 0\n"
+
+
+# BROKEN RUNS
+@pytest.mark.parametrize("output", [
+    "",
+    "FAIL at 10.0 ns: something\n",
+    "unknown_outputs = \n",
+    "unknown_outputs = 3x\n",
+    "unknown_outputs = -1\n",
+    "unknown_outputs=0\n",
+    "unknown_outputs = 0\nunknown_outputs = 0\n",
+])
+def test_runner_fails_on_missing_or_garbled_figure(tmp_path, output):
+    tools = fake_tool(tmp_path / "bin", "vvp", f"printf '%s' '{output}'\n")
+    done = run_bench("sequencer_reset", tmp_path / "work", tools)
+    assert done.returncode != 0
+    assert done.stdout == ""
+
+
+def test_runner_fails_when_simulation_fails(tmp_path):
+    tools = fake_tool(tmp_path / "bin", "vvp", "echo 'unknown_outputs = 0'\nexit 1\n")
+    done = run_bench("sequencer_reset", tmp_path / "work", tools)
+    assert done.returncode != 0
+    assert done.stdout == ""
+
+
+def test_runner_fails_when_build_fails(tmp_path):
+    tools = fake_tool(tmp_path / "bin", "iverilog", "echo 'syntax error' >&2\nexit 1\n")
+    done = run_bench("sequencer_tb", tmp_path / "work", tools)
+    assert done.returncode != 0
+    assert done.stdout == ""
+    assert "syntax error" in done.stderr
+
+
+def test_runner_refuses_unknown_bench(tmp_path):
+    done = run_bench("sequencer", tmp_path)
+    assert done.returncode != 0
+    assert done.stdout == ""
