@@ -6,9 +6,27 @@ It converts anode pulses of 0.2 to 20 pC into a held voltage from 1.2 to 2.2 V, 
 flags the result for the readout ADC. It needs no external gate and no analog delay. The analog channel
 uses sg13_hv devices on VDD (3.0 to 3.6 V), and its sequencer is sg13g2_stdcell logic on VDDD (1.2 V).
 
-The comparator and the monostable, the core that sets the gate, are drawn in Magic and simulated as
+The comparator's differentiated edge opens the integration gate directly, and the monostable's timing
+only ends it. Before the gate opens the integrator is a unity-gain follower, so its summing node never
+steps and the charge lost before the gate opens stays small and nearly proportional to the pulse. The
+comparator and the monostable, the core that sets the gate, are drawn in Magic and simulated as
 extracted in every channel bench. The other blocks are schematics, simulated in ngspice with junction
-areas and estimated wire loads. Each figure names the bench that made it.
+areas and estimated wire loads.
+
+Block diagram
+-------------
+
+::
+
+   board                 | chip
+   PMT --+-- 100n -------+-- IN --+-- R1 20k ---------------------------------- VCM (1.2 V)
+         |               |        +-- R2 20k -- SUM --[integrator, Cf 10p]-- INT --[hold 3p, buffer]-- OUT
+        10p   1M         |        |                       ^ RESET_N                  ^ SAMPLE
+                         |        +-- comparator (-), VTH (+) --> CMP --> monostable --> GATE, RESET_N
+                         |                 ^ READ_TRIG                     ^ RMONO, ARM, KEEP
+                         |        level shifters 3.3 V <-> 1.2 V
+                         |        sequencer (1.2 V): CLK RST_N STROBE READ_REQ CLEAR -> HIT PEDESTAL
+                         |        bias: PMOS beta multiplier with start-up, one output per block
 
 Operation
 ---------
@@ -16,10 +34,14 @@ Operation
 The anode is AC-coupled to IN through 100 nF on the board, and the cable and board capacitance at the
 anode (C_net, 10 pF) takes the pulse's charge first. On chip, R1 (20 kOhm) returns IN to VCM and R2
 (20 kOhm) drains the charge into the integrator's summing node, so the network empties in
-C_net (R1 || R2) = 100 ns and half of the charge reaches the 10 pF feedback capacitor.
+C_net (R1 || R2) = 100 ns and 49.5% of the charge reaches the 10 pF feedback capacitor (half, less the
+share of the board's 1 MOhm return).
+
+Event
+~~~~~
 
 - **Armed.** The integrator is held in reset as a unity-gain follower, so the summing node sits at VCM
-  and does not step when the gate opens. RESET_N is high exactly while GATE, ARM or KEEP is high, and the
+  and does not step when the gate opens. RESET_N is high while GATE, ARM or KEEP is high, and the
   integrator is in reset while it is low.
 - **Gate.** The comparator fires when IN falls below VTH (VCM - 7 mV from the board). Its rising edge,
   differentiated, sets the monostable's latch directly and opens the reset switch. The monostable's own
@@ -29,34 +51,45 @@ C_net (R1 || R2) = 100 ns and half of the charge reaches the 10 pF feedback capa
   SAMPLE. SAMPLE lasts at least 8 cycles and until the gate has been open for 32 cycles, KEEP falls two
   cycles later, and HIT rises four cycles after that, once OUT has settled into its 15 pF load.
 - **Readout.** OUT holds the result until CLEAR, which drops HIT and PEDESTAL. Strobes are ignored while
-  a result waits, and the integrator still re-arms after every gate.
+  a result waits, and the integrator still re-arms after every gate. CLEAR acts as a level, so it must
+  be a pulse given after HIT has been read. A CLEAR held high from before the strobe lets HIT stand for
+  one cycle only.
 - **Re-arm.** ARM is the synchronised gate held one more cycle, so reset waits for the sequencer. The
   monostable ignores comparator edges while RESET_N is high and for a hold-off after it falls, 570 ns at
   tt, 766 ns at slow_cold and 404 ns at fast_hot (gate_length, extracted core), so a following hit is
   either taken whole or not at all. The hold-off is made from the bias current and follows its spread.
-- **Pedestal.** READ_REQ asks for a pedestal. Once no result waits and the gate has been low for 40
-  cycles, the sequencer pulses READ_TRIG, which forces the comparator and opens a gate with no charge, and
-  strobes itself PEDESTAL_DELAY cycles later. The result is flagged by HIT with PEDESTAL high. If no gate
-  opens within 4 cycles the request is dropped. External strobes are ignored from READ_TRIG until the
-  pedestal is held or dropped.
+
+Pedestal
+~~~~~~~~
+
+READ_REQ asks for a pedestal. Once no result waits and the gate has been low for 40 cycles, the
+sequencer pulses READ_TRIG, which forces the comparator and opens a gate with no charge, and strobes
+itself PEDESTAL_DELAY cycles later (a parameter of rtl/sequencer.sv, 40 by default). The result is
+flagged by HIT with PEDESTAL high. If no gate opens within 4 cycles the request is dropped. External
+strobes are ignored from READ_TRIG until the pedestal is held or dropped. A real hit that lands inside
+a pedestal's gate is held as the pedestal.
 
 While the gate is open with no charge, the integrator's offset drives a current through the divider into
-Cf, so INT ramps and the held value depends on the strobe latency. The ramp is -0.21 mV/us at tt and
--0.51 mV/us at fast_hot on the nominal circuit, and its sigma over 40 fixed-seed mismatch samples at tt is
-1.67 mV/us (integrator_ramp). A pedestal is therefore valid for events strobed at PEDESTAL_DELAY, and each
-microsecond of other latency adds that channel's ramp, up to about 2.3 mV sigma over the whole range of
-0.1 to 1.5 us. On the nominal circuit, events strobed at 0.1 and 1.5 us are held within 0.47 mV of each
-other at every corner (channel_gain).
-- **Power-up.** level_up holds its outputs low while VDDD is below about 0.7 V, and GATE reaches the
-  sequencer inverted, so a missing VDD reads as no gate. After reset the sequencer tracks the reset level
-  once for 40 cycles, so the hold capacitor starts from a valid level. The powerup bench ramps VDD from
-  zero in 10 us and VDDD 20 us later, with no initial condition anywhere, and releases RST_N after them.
-  No gate opens and the level-shifted logic stays below 0.20 V during the ramps, and the first strobed
-  2 pC event is held within 0.41 mV of the next one, with HIT set, at every corner.
-- **Blind time at power-up.** With the 1 MOhm board return the 100 nF coupling capacitor charges for
-  tens of milliseconds after the board's references come up, and IN sits past the threshold meanwhile,
-  so the channel is blind then. The plan estimates 53 ms (100 nF on 1 MOhm, until IN is within 7 mV of
-  VCM). No run covers that time, because the powerup bench starts with the references already up.
+Cf, so INT ramps and the held value depends on the strobe latency. The rule for the readout is therefore
+that a pedestal is valid for events strobed at PEDESTAL_DELAY, which must be set to the experiment's
+strobe latency. Each microsecond of other latency adds that channel's ramp, whose sigma over 40
+fixed-seed mismatch samples at tt is given by the row integrator_ramp_mismatch below, up to about 2.3 mV
+sigma over the whole range of 0.1 to 1.5 us. On the nominal circuit, events strobed at 0.1 and 1.5 us
+are held within 2 mV of each other at every corner (row strobe_latency).
+
+Power-up
+~~~~~~~~
+
+- level_up holds its outputs low while VDDD is below about 0.7 V, and GATE reaches the sequencer
+  inverted, so a missing VDD reads as no gate. After reset the sequencer tracks the reset level once for
+  40 cycles, so the hold capacitor starts from a valid level.
+- The powerup bench ramps VDD from zero in 10 us and VDDD 20 us later, with no initial condition
+  anywhere, and releases RST_N after them. The first strobed 2 pC event is held as the next one is, with
+  HIT set, at every corner (rows powerup_held and powerup_hit).
+- With the 1 MOhm board return the 100 nF coupling capacitor charges for tens of milliseconds after the
+  board's references come up, and IN sits past the threshold meanwhile, so the channel is blind then.
+  We estimate 53 ms (100 nF on 1 MOhm, until IN is within 7 mV of VCM). No run covers that time,
+  because the powerup bench starts with the references already up.
 
 Ports
 -----
@@ -159,202 +192,413 @@ own runs made while designing them.
      - cross-coupled shifter with a VDDD-good detector, and an HV inverter on VDDD
      - under 1 uA each
 
-Results
--------
+Sequencer
+---------
 
-The figures come from ``signoff run signoff/apugate.toml``, at the corners tt (3.3 V, 27 C), slow_cold
-(ss, res and cap wcs, 3.0 V, -20 C) and fast_hot (ff, res and cap bcs, 3.6 V, 85 C). Delay and walk are
-the worst of -20, 27 and 85 C at each corner, and droop is taken at 85 C. The offset is the sigma over 40
-fixed-seed mismatch samples at tt. The last column says whether the bench holds the extracted comparator
-and monostable, with the other blocks as schematics, or schematics alone.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Limit
-     - tt
-     - slow_cold
-     - fast_hot
-     - Netlist
-   * - INL, 0.2 to 20 pC (% FS)
-     - at most 1
-     - 0.0028
-     - 0.0126
-     - 0.0051
-     - extracted core
-   * - Delay, 1 pe (ns)
-     - at most 10
-     - 4.07
-     - 4.85
-     - 3.47
-     - extracted core
-   * - Walk, 1 to 100 pe (ns)
-     - at most 6
-     - 1.69
-     - 2.12
-     - 1.36
-     - extracted core
-   * - Threshold offset sigma (mV)
-     - at most 1.5
-     - 0.66
-     -
-     -
-     - extracted core
-   * - Input-referred noise (pC rms)
-     - at most 0.02
-     - 0.0029
-     - 0.0029
-     - 0.0029
-     - extracted core
-   * - Hold droop at 85 C (uV/us)
-     - at most 5
-     - 0.0084
-     - 0.0090
-     - 0.0097
-     - extracted core
-   * - Quiescent power (mW)
-     - at most 15
-     - 5.47
-     -
-     -
-     - extracted core
-   * - Gain, 2 to 10 pC (mV/pC)
-     - 47.5 to 52.5 at tt, 42.5 to 57.5
-     - 49.48
-     - 44.94
-     - 55.05
-     - extracted core
-   * - Integrator phase margin (deg)
-     - at least 60
-     - 89.7
-     - 93.4
-     - 84.5
-     - schematic
-   * - Hold buffer phase margin (deg)
-     - at least 60
-     - 78.1
-     - 81.8
-     - 73.7
-     - schematic
-   * - Monostable regulator phase margin (deg)
-     - at least 60
-     - 74.8
-     - 77.1
-     - 71.6
-     - schematic
-   * - Bias start-up (us)
-     - at most 20
-     - 0.64
-     - 0.81
-     - 0.60
-     - schematic
-
-The rows of our own hold what the plan's review asked of the channel:
+rtl/sequencer.sv is synthesised and routed by the kit's stock OpenROAD flow (flow/run.sh, with
+flow/config.mk and flow/sequencer.sdc) at 40 MHz, with the slow and the fast Liberty both in the flow
+(CORNERS slow fast) and a 5% derate on early and late paths. The sequencer_flow bench times the routed
+result with its extracted parasitics one corner at a time and counts the violations of detailed routing
+and the antenna check.
 
 .. list-table::
    :header-rows: 1
 
-   * - Row
-     - Limit
+   * - Figure
+     - Value
+   * - Cells, without fillers
+     - 251, of which 50 are sg13g2_dfrbpq_1
+   * - Cell area
+     - 4375 um2 on a 143.9 x 143.9 um die
+   * - Worst slack, slow (1.08 V, 125 C)
+     - 0.270 ns (hold), setup 21.95 ns
+   * - Worst slack, fast (1.32 V, -40 C)
+     - 0.114 ns (hold), setup 22.27 ns
+   * - Routing, DRC and antenna violations
+     - 0
+
+Both corners are timed on the flow's one extraction of the routed nets, and no KLayout DRC deck is run
+on the routed sequencer.
+
+In the channel benches the RTL runs in Icarus under ngspice's d_cosim. The bridges between it and the
+analog nets stand for the routed design's clock tree (263 ps), input buffers and output buffers, with the
+delays and edges that flow/edges.py takes from the routed design at the typical corner
+(spice/sequencer_edges.spice, generated by ``make edges``). Each output then switches 0.55 to 0.59 ns
+after CLK, plus the 300 ps that d_cosim adds to every output. With less than that the analog solver's
+rejected steps reached Icarus after it had moved on, and the co-simulation printed time reversal errors
+at the gate's edges.
+
+tests/sequencer_tb.sv drives the channel's model (below) with hits, strobes, CLEAR and READ_REQ, and
+checks HIT, PEDESTAL and the held value of every case against a reference event of its own: a strobe
+in the last cycles of a gate, with the gate falling one cycle before, in and one cycle after the
+strobe's cycle, a second hit before re-arm, a pedestal request pending at gate end and one during a
+strobed event, strobes at eight phases of the clock, CLEAR during sampling, a strobe with no hit, and an
+ordinary event after each special case. tests/sequencer_reset_tb.sv holds the sequencer's inputs at 0,
+at 1 and at X through reset and counts the outputs that are unknown after it. The planted fault
+tests/faults/gate_low_count_cleared_on_edge.patch clears the gate-low count on the gate's edge, so a
+pending pedestal is triggered inside the hold-off and dropped, and the bench finds it.
+
+Model
+-----
+
+model/apugate_channel.sv is a timed real-number model of the channel in SystemVerilog, and instantiates
+rtl/sequencer.sv as it is. It steps its equations every 100 ps:
+
+- The PMT current of each event (3 ns rise, 15 ns fall) leaves the anode node, which has C_net, the
+  1 MOhm return and the 100 nF coupling capacitor to IN. IN drains through R1 to VCM and through R2 into
+  the summing node.
+- The comparator fires when IN falls below 7 mV under its rest level, unless the monostable is in its
+  gate or its hold-off. The reset switch opens after the core's delay, read from a table at 1, 3, 10, 30
+  and 100 photoelectrons by the charge of the event, linearly in its logarithm.
+- Before the gate opens, R2's current flows through the switch (R_on) and is lost, except the charge
+  C_f R_on i_2 that the feedback capacitor holds at opening. After it, the summing node follows
+  v_sum = v_int + q_f / C_f, and the amplifier is one pole,
+  dv_int/dt = -2 pi f_u (v_sum + v_int / A_0). Its finite unity-gain frequency then shows as a
+  resistance 1 / (2 pi f_u C_f) in series with R2, and its finite gain as a slow leak of the held
+  charge back through the divider.
+- The hold tracks INT with its own gain and pedestal while SAMPLE is high, and droops at its own rate
+  once held. The gate ends after the gate length, and reset waits for GATE, ARM and KEEP to fall.
+
+The model bench (model/model_bench.py) lists every block in ``cell`` and, at the corner that signoff
+gives it, runs the block decks of model/blocks/ through model/characterise.py and a short channel run
+(model/channel_run.sp, a 2 pC and a 10 pC event strobed as in channel_gain). It then runs the model in
+Icarus with the block figures as its parameters, and prints the model's gain against the transistors'.
+
+.. list-table:: Block figures of the model bench (make records, the same runs as CI's model bench)
+   :header-rows: 1
+
+   * - Parameter
      - tt
      - slow_cold
      - fast_hot
-     - Netlist
-   * - Strobe at 1.5 us against 0.1 us (mV)
-     - -2 to 2
-     - 0.00
-     - 0.19
-     - -0.46
-     - extracted core
-   * - Strobe at 0.1 us against 1.0 us (mV)
-     - -2 to 2
-     - -0.08
-     - -0.18
-     - 0.20
-     - extracted core
-   * - Gate length (us)
-     - at least 1.7
-     - 2.03
+   * - R1 = R2 (kOhm)
+     - 19.94
+     - 21.77
+     - 18.15
+   * - C_f (pF)
+     - 10.00
+     - 11.00
+     - 9.00
+   * - A_0
+     - 88100
+     - 114200
+     - 47950
+   * - f_u (MHz)
+     - 84.4
+     - 69.5
+     - 103.4
+   * - R_on (Ohm)
+     - 655
+     - 752
+     - 639
+   * - hold gain
+     - 1.0036
+     - 1.0027
+     - 1.0042
+   * - hold pedestal (mV)
+     - -2.02
+     - -1.37
+     - -2.80
+   * - core delay to the switch, 1 / 10 / 100 pe (ns)
+     - 3.79 / 3.29 / 2.78
+     - 3.50 / 3.53 / 3.03
+     - 4.01 / 3.16 / 2.65
+   * - gate length (us)
+     - 2.02
      - 2.23
      - 1.82
-     - extracted core
-   * - Gate length, 40 samples at fast_hot (us)
-     - at least 1.7
-     -
-     -
-     - 1.79
-     - extracted core
-   * - INT ramp, nominal (mV/us)
-     - -1.4 to 1.4
-     - -0.21
-     - -0.12
-     - -0.51
-     - schematic
-   * - INT ramp sigma, 40 samples (mV/us)
-     - at most 4
-     - 1.67
-     -
-     -
-     - schematic
-   * - 2 pC at 50, 300, 600 ns after re-arm (mV)
-     - -2 to 2, or not taken
-     - not taken, not taken, -0.02
-     - not taken, not taken, not taken
-     - not taken, not taken, -0.03
-     - extracted core
-   * - First event after power-up (mV)
-     - -2 to 2, HIT set
-     - -0.30
-     - 0.27
-     - 0.40
-     - extracted core
 
-The drawn core alone (``signoff run signoff/core.toml``, the extracted comparator and monostable with the
-bias currents from the bench) opens the gate 3.24 ns after the threshold crossing at tt and 27 C, and
-4.87 ns at worst (slow_cold, 85 C), against the same 10 ns limit.
-
-The extracted core against its schematic, from ``signoff sim signoff/apugate.toml timing`` with and
-without ``--schematic`` at each corner (worst of the three temperatures):
-
-.. list-table::
+.. list-table:: Charge gain, 2 to 10 pC, from CI's model bench
    :header-rows: 1
 
    * - Corner
-     - Delay, schematic (ns)
-     - Delay, extracted (ns)
-     - Walk, schematic (ns)
-     - Walk, extracted (ns)
+     - Transistors (mV/pC)
+     - Model (mV/pC)
+     - Difference
    * - tt
-     - 4.26
-     - 4.07
-     - 1.84
-     - 1.69
+     - 49.493
+     - 49.431
+     - 0.12%
    * - slow_cold
-     - 5.00
-     - 4.85
-     - 2.25
-     - 2.12
+     - 44.938
+     - 44.867
+     - 0.16%
    * - fast_hot
-     - 3.69
-     - 3.47
-     - 1.51
-     - 1.36
+     - 55.048
+     - 54.981
+     - 0.12%
 
-The drawn core is slightly faster than its schematic, whose junction areas were estimated larger than
-the layout's, which outweighs the extracted wiring.
+The gain follows the cap_cmim corner of C_f (10% high at wcs), since the divider's ratio does not move
+with the rppd corner. The single-photoelectron LED fit calibrates it. The divider fault (R2 drawn 25%
+long) moves the model's gain at tt to 43.7 mV/pC, outside the row model_gain_tt.
+
+Records
+~~~~~~~
+
+``make records`` runs the model bench at the three corners, the inl bench at tt and the hold noise run,
+then runs the model over 100 charges from 0.2 to 20 pC and over 1 to 100 photoelectrons with the block
+figures of tt, and writes build/records/. doc/transfer.png and doc/timing.png are copies of its plots.
+
+.. image:: transfer.png
+
+The model's transfer curve at tt has an INL of 0.0139% FS over its 100 charges, largest at 0.2 pC, where
+the charge lost before the gate opens is the largest share. The seven transistor points of the inl
+bench at tt (extracted core) lie within 0.007% FS of their own line. The model's steps of about 0.001%
+FS come from its 100 ps time step at the gate's opening.
+
+.. list-table:: The model's walk at tt (build/records/walk.txt)
+   :header-rows: 1
+
+   * - Photoelectrons
+     - Onset to threshold (ns)
+     - Threshold to switch open (ns)
+     - Held OUT (V)
+   * - 1
+     - 8.3
+     - 3.8
+     - 1.2078
+   * - 3
+     - 3.5
+     - 3.8
+     - 1.2276
+   * - 10
+     - 1.9
+     - 3.3
+     - 1.2968
+   * - 30
+     - 1.1
+     - 3.1
+     - 1.4945
+   * - 100
+     - 0.6
+     - 2.8
+     - 2.1865
+
+The charge needs 8.3 ns to bring IN to the threshold at one photoelectron and 0.6 ns at a hundred. That
+time, not the core's, is most of the gate's walk against the event's onset, and the loss that it brings
+is what the single-photoelectron fit calibrates.
+
+.. image:: timing.png
+
+The delay from the threshold crossing to GATE, from the model bench's core runs (extracted core) at each
+corner's own temperature. The rows delay and walk take the worst of -20, 27 and 85 C at every corner.
+
+Results
+-------
+
+Every row below is from ``signoff run signoff/apugate.toml`` and ``signoff run signoff/core.toml`` on a
+clean clone, at the corners tt (3.3 V, 27 C), slow_cold (ss, res, cap and hbt wcs, 3.0 V, -20 C) and
+fast_hot (ff, res, cap and hbt bcs, 3.6 V, 85 C). Delay and walk are the worst of -20, 27 and 85 C at
+each corner, and droop is taken at 85 C. Rows with samples are over 40 fixed-seed mismatch samples.
+Each row's worst is the value nearest its limit, and the last column says what the bench simulates: the
+extracted comparator and monostable with the other blocks as schematics, schematics alone, the model,
+the RTL or the routed sequencer.
+
+.. BEGIN RESULTS, generated by python3 doc/results.py from the sign-off run's spec/values.csv
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Netlist
+   * - inl
+     - at most 1 % FS
+     - 0.03205
+     - slow_cold
+     - extracted core
+   * - delay
+     - at most 10 ns
+     - 4.846
+     - slow_cold temp=85
+     - extracted core
+   * - walk
+     - at most 6 ns
+     - 2.119
+     - slow_cold temp=85
+     - extracted core
+   * - offset
+     - at most 1.5 mV
+     - 0.6648
+     - tt, sigma of 40 samples
+     - extracted core
+   * - noise
+     - at most 0.02 pC rms
+     - 0.00289
+     - fast_hot
+     - extracted core
+   * - droop
+     - at most 5 uV/us
+     - 0.01029
+     - fast_hot temp=85
+     - extracted core
+   * - power
+     - at most 15 mW
+     - 5.466
+     - tt
+     - extracted core
+   * - inl_stretch (stretch)
+     - at most 0.5 % FS
+     - 0.03205
+     - slow_cold
+     - extracted core
+   * - noise_stretch (stretch)
+     - at most 0.01 pC rms
+     - 0.00289
+     - fast_hot
+     - extracted core
+   * - gain_tt
+     - 47.5 to 52.5 mV/pC
+     - 49.49
+     - tt
+     - extracted core
+   * - gain
+     - 42.5 to 57.5 mV/pC
+     - 44.94
+     - slow_cold
+     - extracted core
+   * - integrator_pm
+     - at least 60 deg
+     - 84.53
+     - fast_hot
+     - schematic
+   * - buffer_pm
+     - at least 60 deg
+     - 73.66
+     - fast_hot
+     - schematic
+   * - monostable_pm
+     - at least 60 deg
+     - 71.61
+     - fast_hot
+     - schematic
+   * - startup
+     - at most 20 us
+     - 0.8113
+     - slow_cold
+     - schematic
+   * - model_gain
+     - at most 1 %
+     - 0.157
+     - slow_cold
+     - model, from block runs with the extracted core
+   * - sequencer_bench
+     - at most 0
+     - 0
+     - tt
+     - model and RTL
+   * - sequencer_reset
+     - at most 0
+     - 0
+     - tt
+     - RTL
+   * - flow_slack_slow
+     - at least 0 ns
+     - 0.2695
+     - tt
+     - routed sequencer
+   * - flow_slack_fast
+     - at least 0 ns
+     - 0.1143
+     - tt
+     - routed sequencer
+   * - flow_violations
+     - at most 0
+     - 0
+     - tt
+     - routed sequencer
+   * - second_hit
+     - at most 0
+     - 0
+     - tt
+     - extracted core
+   * - early_strobe
+     - -2 to 2 mV
+     - -0.3475
+     - slow_cold
+     - extracted core
+   * - strobe_latency
+     - -2 to 2 mV
+     - -0.4472
+     - fast_hot
+     - extracted core
+   * - gate_length
+     - at least 1.7 us
+     - 1.823
+     - fast_hot
+     - extracted core
+   * - gate_length_mismatch
+     - at least 1.7 us
+     - 1.794
+     - fast_hot sample 39
+     - extracted core
+   * - integrator_ramp
+     - -1.4 to 1.4 mV/us
+     - -0.5079
+     - fast_hot
+     - schematic
+   * - integrator_ramp_mismatch
+     - at most 4 mV/us
+     - 1.671
+     - tt, sigma of 40 samples
+     - schematic
+   * - pedestal_served
+     - at least 1
+     - 1
+     - tt
+     - extracted core
+   * - pileup_50ns
+     - -2 to 2 mV
+     - 0
+     - tt
+     - extracted core
+   * - pileup_300ns
+     - -2 to 2 mV
+     - 0
+     - tt
+     - extracted core
+   * - pileup_600ns
+     - -2 to 2 mV
+     - -0.021
+     - fast_hot
+     - extracted core
+   * - pileup_partial
+     - at most 0
+     - 0
+     - tt
+     - extracted core
+   * - powerup_held
+     - -2 to 2 mV
+     - -1.153
+     - tt
+     - extracted core
+   * - powerup_hit
+     - at least 1
+     - 1
+     - tt
+     - extracted core
+   * - model_gain_tt
+     - 47.5 to 52.5 mV/pC
+     - 49.43
+     - tt
+     - model, from block runs with the extracted core
+   * - core_delay
+     - at most 10 ns
+     - 4.866
+     - slow_cold temp=85
+     - extracted core alone
+
+.. END RESULTS
+
 Notes on the figures:
 
-- The gain follows the cap_cmim corner of the 10 pF feedback capacitor (10% high at wcs), since the
-  divider's ratio does not move with the rppd corner. The single-photoelectron fit calibrates it.
-- The noise is read at INT with the hold idle, and so leaves out the hold's kT/C on 3 pF (37 uV, or
-  0.0007 pC at 27 C) and its buffer. We checked once on a lone rppd that .noise gives its thermal noise.
 - The loop benches read the loop gain from each amplifier's error voltage, because the loops close
   inside their cells. While designing, a true break at the input pair in a flattened copy of the
   integrator gave phase margins about 8 degrees lower (81 deg at tt, 77 deg at fast_hot), and within 3
   degrees for the buffer. Those copies are not kept as benches. The monostable's regulator is driven by a
-  current into its reference node, with 100 kOhm and 5 pF on RMONO, with the gate closed and with the
-  latch held set and C2 half discharged, and both states give the same margin.
+  current into its reference node, with 100 kOhm and 5 pF on RMONO.
 - The comparator fires about 1 mV early on average, so the threshold on IN sits near -6 mV against the
   -7 mV set on VTH. The offset row counts only the spread about that mean. The same 40 seeds on the
   comparator's schematic gave 0.97 mV. The extracted netlist lists each finger of the pair and each
@@ -363,14 +607,29 @@ Notes on the figures:
 - The channel benches simulate signoff's extraction of the drawn cells less one floating net for each
   rppd, which holds that resistor's body and its capacitance. The kit's rppd model carries that
   capacitance, and with the floating nets the benches ran three times slower. signoff/pending lists this.
-- The monostable's hold-off is made from the bias current, so it follows the bias block's spread
-  (7.4 uA at slow_cold to 14 uA at fast_hot). READ_TRIG waits 40 cycles after the gate to cover it.
 - The same benches at four crossings of the ranges (ss at 3.0 V and -20 C, ff at 3.0 V and 85 C, and
-  each process with the other end's passives) meet every row on the schematic. doc/crossings.rst has
-  the figures. The gate is shortest with bcs passives, 1.80 us there.
-- channel_gain also holds 2 pC after 10 pC, 2 pC strobed at 1.5 us and at 0.1 us, and a pedestal, and
-  checks that a hit just after an unstrobed gate is not taken. Those figures are in its log and in the
-  project's own rows of signoff/apugate.toml.
+  each process with the other end's passives) met every row on the schematic, before the core was drawn
+  and before the bridges came from the routed sequencer. doc/crossings.rst has the figures.
+
+Noise
+~~~~~
+
+The noise row is the integrating state's .noise at INT, weighted by the window from gate opening to
+hold, over the charge gain (noise bench, extracted core). It leaves out the hold and its buffer. The
+hold_noise run of ``make records`` (benches/hold_noise.sp, schematic, tt) gives 136 uV rms at OUT from
+1 Hz to 1 GHz with INT driven ideally and the hold tracking into 15 pF. That holds the series resistor's
+and switch's noise, which the 3 pF hold capacitor freezes as kT/C (37 uV at 27 C) when SAMPLE falls, and
+the buffer's, which goes on in hold. Over the gain of 49.5 mV/pC it is 0.0027 pC. With the noise row's
+worst of 0.0029 pC the total is about 0.0040 pC rms, against the limit of 0.02 pC, and it is an
+estimate from .noise, since ngspice has no periodic noise analysis.
+
+Input range
+~~~~~~~~~~~
+
+At 20 pC IN falls to -0.13 V (``make``, schematic, typical), 1.33 V below VCM, and OUT holds 2.18 V.
+Above 20 pC IN falls by about 66 mV per pC more, and the pad's diode to VSS, which is not part of this
+IP, starts to conduct near -0.5 V, at about 26 pC. INT leaves the range of 1.2 to 2.2 V over which the
+integrator was designed at the same 20 pC, so the range above 20 pC is not specified. No run covers it.
 
 .. image:: waveforms.png
 
@@ -415,8 +674,32 @@ KLayout deck and match their schematics in LVS (``signoff run signoff/core.toml`
 The picture is generated: ``make layout`` draws it from the GDS with layout/plot_layout.py into
 build/layout/layout.png, and doc/layout.png is a copy of it.
 
+The drawn core takes 12864 um2 (comparator and monostable), beside the sequencer's 20696 um2 die from
+the flow.
+
+Runs
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figures
+     - Run
+   * - Results, the model's gain at each corner, the sequencer's slacks
+     - ``make test`` (what CI runs): ``signoff run`` on signoff/apugate.toml and signoff/core.toml
+   * - Results table
+     - ``python3 doc/results.py doc/datasheet.rst`` after that run
+   * - Block figures, transfer curve, walk, delay plot, hold noise
+     - ``make records``
+   * - Waveforms, input swing at 20 pC
+     - ``make``
+   * - Layout and its picture
+     - ``make layout``
+   * - Crossings of the ranges
+     - ``make crossings`` (doc/crossings.rst)
+
 Open items
 ----------
 
-The model and its row, and the sequencer's own bench, reset test and flow, are not built yet. No figure
-here comes from the model. Each open item is listed, with its reason, in signoff/pending.
+signoff/pending lists what stays open, with its reason. At this release that is one item of the tool,
+the floating rppd bodies of signoff's extraction. No row of the specification is unmet.

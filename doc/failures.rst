@@ -140,3 +140,23 @@ Benches
   next event's start with alter, and resumes.
 - **Measured value named after a node.** A measured value called hit replaced the vector of v(HIT), and
   the later measurements of HIT failed. Measured values now take names that no saved node has.
+
+Sequencer bridges and model
+---------------------------
+
+- **Sequencer outputs 1 ns late.** d_cosim adds 1 ns to every output unless its delay is given, and
+  the channel's sequencer gave none, so every output of the sequencer switched 1 ns later than the hand
+  bridges meant. With 1 ps given, the analog solver's rejected steps reached Icarus after it had moved
+  on, and the co-simulation printed time reversal errors at each edge of the gate, which void a run.
+  The channel now gives 300 ps, which ran clean in channel_gain at tt and pileup at fast_hot.
+- **Bridges typed in from Liberty.** The first bridges left out the clock tree's 263 ps and the output
+  buffers that the flow inserts, assumed sg13g2_dfrbp_1 where synthesis uses sg13g2_dfrbpq_1, and started
+  each ramp at the delay instead of crossing half of VDDD there, 170 ps off in all. flow/edges.py now
+  writes them from the routed design.
+- **Integrator gain read under common mode.** The first block deck for the model's A_0 closed INT's DC
+  loop through the divider into IN, as the noise bench does. Below about 10 Hz that servo held INT, so
+  the pair saw 20 uV of difference under 1 V of common mode, and the finite common-mode rejection read as
+  a gain of 2.5e5 at 0.01 Hz against a flat 8.8e4. The deck now closes the loop from INT to SUM through
+  100 MOhm and 10 F, which holds SUM at AC ground.
+- **Droop lost in six digits.** meas keeps six significant digits, so a held 1.197974 V read as zero
+  droop over 40 us in the model's hold deck. The deck now measures OUT less its held level.

@@ -6,7 +6,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "doc"))
 
-from results import ResultsError, limit_text, read_values, worst  # noqa: E402
+from results import BEGIN, END, ResultsError, fill, limit_text, read_values, worst  # noqa: E402
 
 
 def test_worst_under_a_maximum_either_order():
@@ -53,3 +53,15 @@ def test_garbled_or_missing_values_fail(tmp_path):
         read_values(path)
     with pytest.raises(ResultsError, match="missing"):
         read_values(tmp_path / "none.csv")
+
+
+def test_fill_replaces_only_the_marked_part():
+    document = f"head\n{BEGIN}\nold table\n{END}\ntail\n"
+    assert fill(document, "new table\n") == f"head\n{BEGIN}\n\nnew table\n\n{END}\ntail\n"
+
+
+def test_fill_without_markers_fails():
+    with pytest.raises(ResultsError, match="marker"):
+        fill("head\ntail\n", "table\n")
+    with pytest.raises(ResultsError, match="marker"):
+        fill(f"{END}\n{BEGIN}\n", "table\n")

@@ -23,30 +23,35 @@ charge lost before the gate opens stays small and proportional to the pulse.
 ## Results
 
 Every figure below is the worst over the corners tt, slow_cold and fast_hot, from
-`signoff run signoff/apugate.toml`. The comparator and the monostable are drawn, and every channel bench
-simulates them as extracted (wiring capacitance, from Magic), with the other blocks as schematics. The offset
-is the sigma over 40 fixed-seed mismatch samples at tt.
+`signoff run signoff/apugate.toml` in CI on a clean clone. The comparator and the monostable are drawn,
+and every channel bench simulates them as extracted (wiring capacitance, from Magic), with the other
+blocks as schematics. The offset is the sigma over 40 fixed-seed mismatch samples at tt.
 
 | row | limit | worst | where | netlist |
 |---|---|---|---|---|
-| INL, 0.2 to 20 pC | at most 1% FS | 0.0126% FS | slow_cold | extracted core |
+| INL, 0.2 to 20 pC | at most 1% FS | 0.0321% FS | slow_cold | extracted core |
 | delay, threshold crossing to gate open, 1 pe | at most 10 ns | 4.85 ns | slow_cold at 85 C | extracted core |
 | walk, 1 to 100 pe | at most 6 ns | 2.12 ns | slow_cold at 85 C | extracted core |
 | threshold offset sigma on IN | at most 1.5 mV | 0.66 mV | tt, 40 samples | extracted core |
 | input-referred noise, .noise estimate | at most 0.02 pC rms | 0.0029 pC rms | fast_hot | extracted core |
-| hold droop over 100 us at 85 C | at most 5 uV/us | 0.0097 uV/us | fast_hot at 85 C | extracted core |
+| hold droop over 100 us at 85 C | at most 5 uV/us | 0.0103 uV/us | fast_hot at 85 C | extracted core |
 | quiescent power | at most 15 mW | 5.47 mW | tt | extracted core |
-| gain at typical, 2 to 10 pC | 47.5 to 52.5 mV/pC | 49.48 mV/pC | tt | extracted core |
+| gain at typical, 2 to 10 pC | 47.5 to 52.5 mV/pC | 49.49 mV/pC | tt | extracted core |
 | gain at every corner | 42.5 to 57.5 mV/pC | 44.94 to 55.05 mV/pC | slow_cold, fast_hot | extracted core |
 | integrator phase margin | at least 60 deg | 84.5 deg | fast_hot | schematic |
 | hold buffer phase margin into 15 pF | at least 60 deg | 73.7 deg | fast_hot | schematic |
 | monostable regulator phase margin | at least 60 deg | 71.6 deg | fast_hot | schematic |
 | bias start-up | at most 20 us | 0.81 us | slow_cold | schematic |
 | core delay, drawn core alone (signoff/core.toml) | at most 10 ns | 4.87 ns | slow_cold at 85 C | extracted core |
+| model's charge gain against the transistors | at most 1% | 0.16% | slow_cold | model |
+| sequencer bench failures | 0 | 0 | | model and RTL |
+| outputs unknown after reset | 0 | 0 | | RTL |
+| worst slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.270 ns and 0.114 ns | | routed sequencer |
+| routing and antenna violations | 0 | 0 | | routed sequencer |
 
 The project's own rows (strobe latency, gate length, integrator ramp, pile-up after a large event,
-power-up from zero supplies, and the sequencer's second hit and pedestal) are met at every corner too, and
-are listed with their figures in doc/datasheet.rst.
+power-up from zero supplies, the sequencer's second hit and pedestal, and the model's gain at typical)
+are met at every corner too, and are listed with their figures in doc/datasheet.rst.
 
 The drawn core is signed off alone by `signoff run signoff/core.toml`: zero DRC errors in the kit's deck,
 an LVS match, and the delay from threshold crossing to gate open of the extracted comparator and
@@ -57,8 +62,11 @@ monostable.
 | comparator | 61.4 x 44.4 um | 2723 um2 | layout/comparator.tcl |
 | monostable | 73.3 x 138.4 um | 10141 um2 | layout/monostable.tcl |
 
-The model, the sequencer's own bench, reset test and flow are not built yet. Their rows, and every other
-open item, are listed in signoff/pending, which CI prints after the sign-off runs.
+The timed real-number model (model/apugate_channel.sv) takes its parameters from block runs at each
+corner and agrees with the transistors' charge gain within 0.16%. The sequencer is routed by the
+kit's stock OpenROAD flow with no violation and positive slack at both corners, and the channel's
+bridges to it take their delays and edges from the routed design. The one open item, a limitation of
+the tool's extraction, is listed in signoff/pending, which CI prints after the sign-off runs.
 
 ## Building and testing
 
@@ -66,6 +74,8 @@ open item, are listed in signoff/pending, which CI prints after the sign-off run
 make            # netlists from xschem, the sequencer for ngspice, the drawn cells, and a typical run
 make test       # what CI runs: the measurement tests, then signoff run on each configuration in signoff/
 make crossings  # each block's shortest bench at the crossings of the ranges, outside CI
+make records    # the model's transfer curve and walk, and the datasheet's plots, outside CI
+make edges      # the sequencer through the flow, and spice/sequencer_edges.spice from its result
 ```
 
 `make` prints the held values of the three events and writes build/demo/waveforms.png. `make layout`
@@ -73,8 +83,8 @@ runs each cell's Magic script and writes build/layout/CELL.gds, with the EXTBloc
 off rppd added by layout/add_extblock.py, and build/layout/layout.png (doc/layout.png is a copy).
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with
-ngspice, xschem, Icarus Verilog, Magic, KLayout's Python module ($PYTHON_EXE) and the IHP SG13G2 kit
-under PDK_ROOT. `signoff run signoff/apugate.toml` runs every bench at the three corners and judges each
+ngspice, xschem, Icarus Verilog, Magic, KLayout's Python module ($PYTHON_EXE), OpenROAD with Yosys and
+OpenROAD-flow-scripts under FLOW_HOME, and the IHP SG13G2 kit under PDK_ROOT. `signoff run signoff/apugate.toml` runs every bench at the three corners and judges each
 figure against the specification, and `signoff run signoff/core.toml` judges the drawn core. Its last line
 is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is listed in signoff/pending, which CI prints.
@@ -86,8 +96,10 @@ that failed is listed in signoff/pending, which CI prints.
 | xschem/ | leaf schematics and their symbols |
 | spice/ | the channel above the leaf cells |
 | rtl/ | the sequencer and its wrapper for ngspice's d_cosim |
+| model/ | the channel's real-number model, its block decks and bench, and the records' plots |
+| flow/ | the sequencer's stock OpenROAD flow, its timing bench and the bridges' generator |
 | benches/ | ngspice benches, the board and PMT model, and the measurement script |
 | signoff/ | the sign-off configurations, the locked limits and the open items |
 | layout/ | one Magic script per drawn cell, the GDS fix-up and the layout picture |
-| tests/ | tests of the measurement script and the sequencer, cases and planted faults |
+| tests/ | the sequencer's bench and reset test, tests of the scripts, cases and planted faults |
 | doc/ | datasheet, design review, runs at the crossings, failure notes and plots |
