@@ -701,5 +701,6 @@ Runs
 Open items
 ----------
 
-signoff/pending lists what stays open, with its reason. At this release that is one item of the tool,
-the floating rppd bodies of signoff's extraction. No row of the specification is unmet.
+signoff/pending lists what stays open, with its reason. No row of the specification is unmet. The
+items are the floating rppd bodies of signoff's extraction (a limit of the tool), CLEAR acting as a
+level, and the sequencer's timing on one extraction at both corners without a KLayout DRC run.

@@ -65,8 +65,8 @@ monostable.
 The timed real-number model (model/apugate_channel.sv) takes its parameters from block runs at each
 corner and agrees with the transistors' charge gain within 0.16%. The sequencer is routed by the
 kit's stock OpenROAD flow with no violation and positive slack at both corners, and the channel's
-bridges to it take their delays and edges from the routed design. The one open item, a limitation of
-the tool's extraction, is listed in signoff/pending, which CI prints after the sign-off runs.
+bridges to it take their delays and edges from the routed design. The open items, none of them a
+missed row, are listed in signoff/pending, which CI prints after the sign-off runs.
 
 ## Building and testing
 
