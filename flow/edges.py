@@ -1,12 +1,11 @@
 import json
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from sequencer_flow import LIBERTY, RESULTS, ROOT, SDC, WORK, Failure, read  # noqa: E402
+from sequencer_flow import LIBERTY, ROOT, WORK, Failure, read, run_flow, session  # noqa: E402
 
 INPUTS = ["rst_n", "gate_n", "strobe", "read_req", "clear"]
 OUTPUTS = ["keep", "sample", "arm", "read_trig", "hit", "pedestal"]
@@ -132,29 +131,15 @@ def models(reports, swing, command):
 
 # RUN
 def main():
-    if "FLOW_HOME" not in os.environ:
-        raise Failure("FLOW_HOME is not set")
-    if subprocess.run([str(ROOT / "flow" / "run.sh")], stdout=sys.stderr).returncode:
-        raise Failure("the flow failed")
-    liberty = Path(os.environ["FLOW_HOME"]) / "platforms" / "ihp-sg13g2" / "lib" / LIBERTY["typ"]
-    for path in (RESULTS / "6_final.odb", RESULTS / "6_final.spef", liberty, SDC):
-        if not path.is_file():
-            raise Failure(f"{path} does not exist")
+    run_flow()
     paths = WORK / "edges_typ.json"
     paths.unlink(missing_ok=True)
-    env = dict(os.environ, SEQUENCER_RESULTS=str(RESULTS), SEQUENCER_LIBERTY=str(liberty),
-               SEQUENCER_SDC=str(SDC), SEQUENCER_EDGES_JSON=str(paths))
-    log = WORK / "edges_typ.log"
-    with open(log, "w") as out:
-        status = subprocess.run(
-            ["openroad", "-no_init", "-threads", "1", "-exit", str(ROOT / "flow" / "edges.tcl")],
-            env=env, stdout=out, stderr=subprocess.STDOUT, cwd=WORK).returncode
-    if status or re.search(r"^(\[ERROR|Error)", read(log), re.MULTILINE):
-        raise Failure(f"the typical session failed; see {log}")
+    session("typ", "edges.tcl", SEQUENCER_EDGES_JSON=str(paths))
     try:
         reports = json.loads(read(paths))
     except json.JSONDecodeError as error:
         raise Failure(f"{paths} is not JSON: {error}") from None
+    liberty = Path(os.environ["FLOW_HOME"]) / "platforms" / "ihp-sg13g2" / "lib" / LIBERTY["typ"]
     lines = models(reports, slew_swing(read(liberty)), "python3 flow/edges.py")
     TARGET.write_text("\n".join(lines) + "\n")
     print(f"edges: wrote {TARGET.relative_to(ROOT)}")

@@ -127,29 +127,35 @@ def read(path):
         raise Failure(f"cannot read {path}: {error.strerror}") from None
 
 
-def session(corner):
-    """One openroad session on the routed design with one corner's Liberty; its log's text."""
-    liberty = Path(os.environ["FLOW_HOME"]) / "platforms" / "ihp-sg13g2" / "lib" / LIBERTY[corner]
-    for path in (RESULTS / "6_final.odb", RESULTS / "6_final.spef", liberty, SDC):
-        if not path.is_file():
-            raise Failure(f"{path} does not exist")
-    env = dict(os.environ, SEQUENCER_RESULTS=str(RESULTS), SEQUENCER_LIBERTY=str(liberty), SEQUENCER_SDC=str(SDC))
-    log = WORK / f"routed_{corner}.log"
-    with open(log, "w") as out:
-        status = subprocess.run(
-            ["openroad", "-no_init", "-threads", "1", "-exit", str(ROOT / "flow" / "routed.tcl")],
-            env=env, stdout=out, stderr=subprocess.STDOUT, cwd=WORK).returncode
-    text = read(log)
-    if status or re.search(r"^(\[ERROR|Error)", text, re.MULTILINE):
-        raise Failure(f"the {corner} session failed; see {log}")
-    return text
-
-
-def main():
+def run_flow():
+    """The stock flow from nothing, through flow/run.sh."""
     if "FLOW_HOME" not in os.environ:
         raise Failure("FLOW_HOME is not set")
     if subprocess.run([str(ROOT / "flow" / "run.sh")], stdout=sys.stderr).returncode:
         raise Failure("the flow failed")
+
+
+def session(corner, script="routed.tcl", **extra_env):
+    """One openroad session of SCRIPT on the routed design with one corner's Liberty; its log's text."""
+    liberty = Path(os.environ["FLOW_HOME"]) / "platforms" / "ihp-sg13g2" / "lib" / LIBERTY[corner]
+    for path in (RESULTS / "6_final.odb", RESULTS / "6_final.spef", liberty, SDC):
+        if not path.is_file():
+            raise Failure(f"{path} does not exist")
+    env = dict(os.environ, SEQUENCER_RESULTS=str(RESULTS), SEQUENCER_LIBERTY=str(liberty), SEQUENCER_SDC=str(SDC),
+               **extra_env)
+    log = WORK / f"{Path(script).stem}_{corner}.log"
+    with open(log, "w") as out:
+        status = subprocess.run(
+            ["openroad", "-no_init", "-threads", "1", "-exit", str(ROOT / "flow" / script)],
+            env=env, stdout=out, stderr=subprocess.STDOUT, cwd=WORK).returncode
+    text = read(log)
+    if status or re.search(r"^(\[ERROR|Error)", text, re.MULTILINE):
+        raise Failure(f"the {corner} session of {script} failed; see {log}")
+    return text
+
+
+def main():
+    run_flow()
     slack = {}
     antennas = set()
     for corner in ("slow", "fast"):
