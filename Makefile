@@ -17,7 +17,11 @@ PYTHON_EXE ?= python3
 all: netlists rtl layout demo
 
 # NETLISTS
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) benches/pmt_pulse.spice
+
+# The PMT pulse's PWL is generated and committed.
+benches/pmt_pulse.spice: benches/pmt_pulse.py
+	python3 benches/pmt_pulse.py $@
 
 # xschem runs one at a time here, since several starting together can exit without a netlist.
 $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc

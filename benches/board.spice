@@ -1,9 +1,5 @@
 * PMT AND BOARD
-* One PMT event: a linear 3 ns rise and a 15 ns exponential fall carrying CHARGE, drawn out of the anode.
-.subckt pmt_pulse ANODE params: charge=0.2p start=100n
-.param rise=3n fall=15n peak={charge/(0.5*rise+fall)}
-bpulse ANODE 0 i={time < start ? 0 : time < start+rise ? peak*(time-start)/rise : peak*exp(-(time-start-rise)/fall)}
-.ends pmt_pulse
+.include pmt_pulse.spice
 
 * Cable and board capacitance with the pad, the anode's return, and the coupling capacitor to IN.
 .subckt board ANODE IN
@@ -18,4 +14,11 @@ rbond IN_board IN 1
 rsource SOURCE PIN 50
 cpad PIN 0 1p
 .ends logic_driver
+
+* The clock's driver leaves out the pad's 1 pF. CLK reaches only the sequencer's input bridge, and the
+* 50 ps tail of that capacitor held the time step near a picosecond after every clock edge, which was
+* three quarters of a channel run's time points. The bridge then switches 35 ps earlier.
+.subckt clock_driver SOURCE PIN
+rsource SOURCE PIN 50
+.ends clock_driver
 
