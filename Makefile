@@ -72,11 +72,11 @@ $(BUILD)/layout/layout.png: $(LAYOUTS) layout/plot_layout.py
 # The channel at typical on three events, run by plain ngspice on copies of the decks with $ROOT filled in.
 demo: $(DEMO)/waveforms.png
 
-$(DEMO)/waveforms.png: $(NETLISTS) $(BUILD)/rtl/sequencer.vvp spice/channel.spice spice/sequencer_edges.spice benches/demo.sp benches/board.spice benches/channel_bench.spice benches/plot_waveforms.py
+$(DEMO)/waveforms.png: $(NETLISTS) $(BUILD)/rtl/sequencer.vvp spice/channel.spice spice/sequencer_edges.spice benches/demo.sp benches/board.spice benches/pmt_pulse.spice benches/channel_bench.spice benches/plot_waveforms.py
 	@mkdir -p $(DEMO)/benches $(DEMO)/spice
 	sed 's|\$$ROOT|$(CURDIR)|g' spice/channel.spice > $(DEMO)/spice/channel.spice
 	cp spice/sequencer_edges.spice $(DEMO)/spice/
-	cp benches/board.spice benches/channel_bench.spice $(DEMO)/benches/
+	cp benches/board.spice benches/pmt_pulse.spice benches/channel_bench.spice $(DEMO)/benches/
 	printf 'set num_threads=1\nset ng_nomodcheck\n' > $(DEMO)/benches/.spiceinit
 	for model in psp103 psp103_nqs r3_cmc mosvar; do echo "osdi $(OSDI)/$$model.osdi" >> $(DEMO)/benches/.spiceinit; done
 	{ head -n 1 benches/demo.sp; \

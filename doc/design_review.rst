@@ -42,20 +42,21 @@ Review of the plan
      - serious
      - In the integrating state nothing closes the amplifier's DC loop, so .noise linearises a
        saturated stage. A sharp band edge reads white noise low.
-     - The noise bench closes a slow servo from OUT to IN through 100 MOhm after a 1 Hz pole and fails
+     - The noise bench closes a slow servo from INT to IN through 100 MOhm after a 1 Hz pole and fails
        unless INT is within 10 mV of 1.7 V. The output noise is weighted by the window from gate
        opening to hold.
-     - noise (int_op_v, noise_pc) and tests/test_measure.py for the weighting.
+     - noise (row noise, and the bench's own failure outside the window) and tests/test_measure.py
+       for the weighting.
    * - 4
      - moderate
      - HIT rose with SAMPLE, while OUT was still settling into 15 pF.
      - HIT rises 4 cycles after KEEP falls.
-     - channel_gain (hit_settle_mv) and tests/sequencer_tb.sv.
+     - channel_gain (row hit_settle) and tests/sequencer_tb.sv (row sequencer_bench).
    * - 5
      - moderate
      - The hold capacitor's previous result kicks the summing node when sampling starts.
      - A 5 kOhm rppd in series with the T-switch, and an integrator that sources 300 uA.
-     - channel_gain's 2 pC event after 10 pC (after_large_mv).
+     - channel_gain's 2 pC event after 10 pC (row after_large).
    * - 6
      - moderate
      - Re-arming lifts IN by up to 16 mV for 100 ns, so a small hit just after is lost or clipped.
@@ -67,7 +68,7 @@ Review of the plan
      - With HIT set, the old event was read as the pedestal.
      - READ_REQ is served only while BUSY is low and the gate has been low long enough, and is dropped
        if no gate rises within 4 cycles of READ_TRIG.
-     - tests/sequencer_tb.sv (request during a strobed event).
+     - tests/sequencer_tb.sv (request during a strobed event, row sequencer_bench).
    * - 8
      - moderate
      - With VDDD at 0 the level shifters keep random states.
@@ -79,7 +80,7 @@ Review of the plan
      - moderate
      - The droop bench would have simulated 220 us under a 40 MHz clock.
      - hold_droop stops the clock while holding.
-     - hold_droop's time in the CI log.
+     - hold_droop's time per run in the datasheet's bench table.
    * - 10
      - moderate
      - The lost-charge figures did not follow from the delay budget, and two gain terms were missing.
@@ -103,31 +104,32 @@ Second review
        integrator that was never reset, so its strobe held the sum of both charges.
      - The monostable ignores comparator edges from the fall of GATE, while RESET_N is high, until
        500 ns after RESET_N falls.
-     - channel_gain's two-hit case (second_hit_flag).
+     - channel_gain's two-hit case (row second_hit).
    * - 2
      - A strobe 0.1 us after the hit opened the hold while the network still held 5 to 6% of the
        charge.
      - SAMPLE and KEEP stay high until the synchronised gate has been open for 32 cycles, for events
        and pedestals alike.
-     - channel_gain's 2 pC event strobed at 0.1 us (early_strobe_mv) and tests/sequencer_tb.sv.
+     - channel_gain's 2 pC event strobed at 0.1 us (row early_strobe) and tests/sequencer_tb.sv (row
+       sequencer_bench).
    * - 3
      - STROBE had no synchroniser, so SAMPLE and KEEP could capture different values.
      - STROBE, READ_REQ and CLEAR pass two flip-flops, and the sequencer acts on STROBE's rising
        edge. STROBE must be at least 30 ns wide. The internal pedestal strobe takes the same two
        cycles.
-     - tests/sequencer_tb.sv (strobes at eight phases of the clock).
+     - tests/sequencer_tb.sv (strobes at eight phases of the clock, row sequencer_bench).
    * - 4
      - A pedestal request waiting for a gate to end was served inside the monostable's hold-off and
        always dropped.
      - READ_TRIG waits until the synchronised gate has been low for 40 cycles, which covers ARM and a
        hold-off of up to about 900 ns.
-     - tests/sequencer_tb.sv (request pending at gate end, hold-off modelled) and channel_gain's
-       pedestal asked for during an unstrobed gate (pedestal_served).
+     - tests/sequencer_tb.sv (request pending at gate end, hold-off modelled, row sequencer_bench) and
+       channel_gain's pedestal asked for during an unstrobed gate (row pedestal_served).
    * - 5
      - HIT did not tell a pedestal from an event, and strobes were accepted during a pedestal gate.
      - A PEDESTAL output, valid with HIT, is set only by the internal strobe. External strobes are
        ignored from READ_TRIG until the pedestal is held or dropped.
-     - tests/sequencer_tb.sv (request during a strobed event).
+     - tests/sequencer_tb.sv (request during a strobed event, row sequencer_bench).
 
 Review of the first circuit
 ---------------------------

@@ -101,7 +101,7 @@ def channel_deck(folder):
     (folder / "spice").mkdir(parents=True, exist_ok=True)
     (folder / "build" / "rtl").mkdir(parents=True, exist_ok=True)
     benches.mkdir(exist_ok=True)
-    for name in ["board.spice", "channel_bench.spice"]:
+    for name in ["board.spice", "pmt_pulse.spice", "channel_bench.spice"]:
         shutil.copy(ROOT / "benches" / name, benches / name)
     channel = (ROOT / "spice" / "channel.spice").read_text().replace("$ROOT", str(folder))
     (folder / "spice" / "channel.spice").write_text(channel)
