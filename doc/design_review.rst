@@ -159,3 +159,60 @@ Review of the first circuit
        supply ramp to give.
      - A channel run from zero supplies with no .ic.
      - powerup (rows powerup_held and powerup_hit).
+
+Review of the signed-off channel
+--------------------------------
+
+The signed-off channel was read as netlists, benches, layout scripts and RTL, and run whole on a clean
+clone. None of these cases made a locked row fail, but each made a row or a claim weaker than it read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 34 26
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - 14
+     - The offset row was judged on the extracted comparator. Its extraction lists each finger of the
+       input pair as a device, and the kit's mismatch model draws W and L once per device, so the
+       same 40 seeds gave 0.66 mV extracted against 0.97 mV on the schematic.
+     - comparator_offset simulates the schematic comparator, under the name comparator_schematic
+       that make writes. The datasheet gives both figures with the kit's cause.
+     - comparator_offset over 40 fixed seeds at tt (row offset).
+   * - 15
+     - The second hit after an unstrobed gate started at a fixed time, which fell inside the gate at
+       slow_cold and inside the hold-off at fast_hot.
+     - The hit is placed 20 ns after the measured fall of that gate at each corner, and the bench
+       fails unless RESET_N is still high when the hit crosses the threshold.
+     - channel_gain at every corner (row second_hit).
+   * - 16
+     - The hold-off boundary was not tested. The pile-up hits at 50 and 300 ns fall inside the
+       hold-off at every corner, so their rows read 0 by construction.
+     - Hits of 2 pC and 0.2 pC at the measured end of the hold-off less 10 and 2 ns, at it, and 5 and
+       100 ns after it, each either not taken or held within 2 mV of a lone event.
+     - holdoff at every corner (rows holdoff_*), beside pileup (rows pileup_*).
+   * - 17
+     - after_large_mv and hit_settle_mv were printed but judged by no row.
+     - Rows of our own on both at every corner.
+     - channel_gain (rows after_large and hit_settle).
+   * - 18
+     - The droop bench stopped the clock while the gate was still open, so the channel held with its
+       integrator never re-armed, a state that it never reaches in use.
+     - The clock runs until ARM has fallen, and the bench fails unless RESET_N is low and HIT high
+       10 us into each hold. The datasheet names what leaks from the hold node.
+     - hold_droop at every corner (row droop).
+   * - 19
+     - CLEAR acted as a level, so a CLEAR held high from before a strobe let HIT stand for one cycle.
+     - The sequencer acts on CLEAR's rising edge.
+     - tests/sequencer_tb.sv, a CLEAR held high across a strobe (row sequencer_bench).
+   * - 20
+     - CI's install step refused a system-wide pip install where Debian's Python comes first on PATH,
+       and the whole run took 163 CPU-minutes, so a smaller machine would pass CI's time only by luck.
+     - .ci/run installs its Python packages into a virtual environment under build/. The PMT pulse
+       resolves each event's onset, the clock's driver has no pad capacitor, and the benches whose
+       rows do not judge the logic drive the logic nets from bench sources. The divider fault aims at
+       the noise bench's charge gain.
+     - The bench table of the datasheet, with each run's time before and after, and the clean-clone
+       CI's wall and CPU time.

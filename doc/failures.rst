@@ -138,6 +138,19 @@ Benches
   ran its cases in a second one after a reset. Icarus under d_cosim cannot be restarted, so the second
   transient ran with no sequencer. The bench now runs one transient, pauses it at each re-arm, sets the
   next event's start with alter, and resumes.
+- **Held values set by the clock's time steps.** The channel benches held 20 pC 1.4 mV higher, and
+  read the gain 0.07 mV/pC higher, than the same deck with a 0.2 ns step cap. The charge lost before
+  the gate opens is decided in the event's first nanoseconds, and the PMT pulse was a B-source, which
+  gives the solver no breakpoint, so the step there was whatever the clock's edges had left it. The
+  pulse is now a PWL with a vertex every 0.25 ns over its first 23 ns (benches/pmt_pulse.spice), and
+  the held values agree with the capped run within 0.12 mV. A pulse source with a pulse count, tried
+  first as a pacing source, did not put a breakpoint at each of its corners in ngspice 45.
+- **Channel runs too slow for CI.** A channel run took 5400 time points per simulated microsecond at an
+  average step of 0.18 ns, and CI on a slower machine passed signoff's 30 minutes on one run. Each
+  clock edge's breakpoints cut the step to picoseconds, the 50 ps tail of the clock pad's 1 pF held it
+  there, and the XSPICE devices held trtol at 1. The clock driver now has no pad capacitor, and the
+  benches whose rows do not judge the logic drive the logic nets from bench sources, with no clock and
+  no XSPICE device in the run.
 - **Measured value named after a node.** A measured value called hit replaced the vector of v(HIT), and
   the later measurements of HIT failed. Measured values now take names that no saved node has.
 
