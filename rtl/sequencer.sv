@@ -16,7 +16,7 @@ module sequencer #(
     input  logic gate_n,    // inverted GATE from the 3.3 V domain, asynchronous
     input  logic strobe,    // experiment trigger, asynchronous, at least 30 ns wide
     input  logic read_req,  // pedestal request, asynchronous level
-    input  logic clear,     // readout done, asynchronous level
+    input  logic clear,     // readout done, asynchronous, acts on its rising edge
     output logic keep,
     output logic sample,
     output logic arm,
@@ -37,7 +37,7 @@ module sequencer #(
 
     // INPUT SYNCHRONISERS
     logic [1:0] gate_pipe, strobe_pipe, request_pipe, clear_pipe;
-    logic gate, gate_last, strobe_last;
+    logic gate, gate_last, strobe_last, clear_last;
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
@@ -47,6 +47,7 @@ module sequencer #(
             clear_pipe   <= '0;
             gate_last    <= 1'b0;
             strobe_last  <= 1'b0;
+            clear_last   <= 1'b0;
         end else begin
             gate_pipe    <= {gate_pipe[0], ~gate_n};
             strobe_pipe  <= {strobe_pipe[0], strobe};
@@ -54,12 +55,14 @@ module sequencer #(
             clear_pipe   <= {clear_pipe[0], clear};
             gate_last    <= gate;
             strobe_last  <= strobe_pipe[1];
+            clear_last   <= clear_pipe[1];
         end
 
     assign gate = gate_pipe[1];
 
-    logic strobe_edge;
+    logic strobe_edge, clear_edge;
     assign strobe_edge = strobe_pipe[1] & ~strobe_last;
+    assign clear_edge  = clear_pipe[1] & ~clear_last;
 
     // GATE AGE
     // Cycles for which the synchronised gate has been high, and low, saturating. The hold waits for the
@@ -183,8 +186,9 @@ module sequencer #(
                     end
                 end
 
+                // A CLEAR edge in any other state acknowledges nothing and is not kept for a later result.
                 DONE:
-                    if (clear_pipe[1]) begin
+                    if (clear_edge) begin
                         hit      <= 1'b0;
                         pedestal <= 1'b0;
                         state    <= IDLE;

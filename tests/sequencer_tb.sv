@@ -376,6 +376,38 @@ module sequencer_tb;
         wait_rearmed();
         ordinary_event(1e-12, 1000.0, 21.875);
 
+        // CLEAR HELD ACROSS A STROBE
+        // CLEAR rises while no result waits and stays high through the event, so HIT must stand until
+        // CLEAR's next rising edge, and CLEAR's fall must not drop it.
+        start_case("CLEAR held across a strobe");
+        clear = 1'b1;
+        repeat (4) @(negedge clk);
+        pmt_hit(7e-12, onset);
+        wait_until(onset + 1000.0 + 6.25);
+        pulse_strobe();
+        wait_hit(HIT_TIMEOUT, seen);
+        check(seen, "no HIT");
+        if (seen) begin
+            bit dropped;
+            check(!pedestal_at_hit, "the event was flagged as a pedestal");
+            check_held(7e-12);
+            check_hold_sequence();
+            dropped = 1'b0;
+            for (int i = 0; i < 40; i++) begin
+                @(negedge clk);
+                if (!hit) dropped = 1'b1;
+            end
+            check(!dropped, "HIT fell while CLEAR stayed high");
+            clear = 1'b0;
+            repeat (8) @(negedge clk);
+            check(hit, "HIT fell with CLEAR");
+            clear_hit();
+        end
+        clear = 1'b0;
+        check_counts(1, 0, 1);
+        wait_rearmed();
+        ordinary_event(5e-12, 1000.0, 0.0);
+
         // PEDESTAL REQUEST WHILE HIT IS SET
         start_case("pedestal request while HIT is set");
         pmt_hit(3e-12, onset);
