@@ -34,12 +34,13 @@ $(BUILD)/rtl/sequencer.vvp: rtl/sequencer_cosim.sv rtl/sequencer.sv
 
 # FLOW
 # The sequencer through the stock OpenROAD flow in build/flow, and the channel's bridges from its result.
-# spice/sequencer_edges.spice is committed, so the channel benches do not wait for the flow.
+# spice/sequencer_edges.spice is committed, so the channel benches do not wait for the flow. edges.py
+# runs the flow itself, so edges does not depend on flow.
 .PHONY: flow edges
 flow:
 	flow/run.sh
 
-edges: flow
+edges:
 	python3 flow/edges.py
 
 # LAYOUT
