@@ -67,9 +67,12 @@ $(BUILD)/layout/layout.png: $(LAYOUTS) layout/plot_layout.py
 
 # DEMO
 # The channel at typical on three events, run by plain ngspice on copies of the decks with $ROOT filled in.
+# It is simulated as it is signed off, with the drawn cells extracted and the others from their schematics.
+DEMO_NETLISTS := $(filter-out $(DRAWN:%=$(BUILD)/xschem/%.spice),$(NETLISTS)) $(EXTRACTED)
+
 demo: $(DEMO)/waveforms.png
 
-$(DEMO)/waveforms.png: $(NETLISTS) $(BUILD)/rtl/sequencer.vvp spice/channel.spice spice/sequencer_edges.spice benches/demo.sp benches/board.spice benches/channel_bench.spice benches/plot_waveforms.py
+$(DEMO)/waveforms.png: $(DEMO_NETLISTS) $(BUILD)/rtl/sequencer.vvp spice/channel.spice spice/sequencer_edges.spice benches/demo.sp benches/board.spice benches/channel_bench.spice benches/plot_waveforms.py
 	@mkdir -p $(DEMO)/benches $(DEMO)/spice
 	sed 's|\$$ROOT|$(CURDIR)|g' spice/channel.spice > $(DEMO)/spice/channel.spice
 	cp spice/sequencer_edges.spice $(DEMO)/spice/
@@ -79,8 +82,8 @@ $(DEMO)/waveforms.png: $(NETLISTS) $(BUILD)/rtl/sequencer.vvp spice/channel.spic
 	{ head -n 1 benches/demo.sp; \
 	  for part in MOSlv:mos_tt MOShv:mos_tt RES:res_typ CAP:cap_typ HBT:hbt_typ DIO:dio_tt; do \
 	    echo ".lib $(MODELS)/corner$${part%%:*}.lib $${part#*:}"; done; \
-	  echo ".option method=gear reltol=1e-4"; \
-	  for cell in $(NETLISTS); do echo ".include $(CURDIR)/$$cell"; done; \
+	  echo ".option method=gear reltol=1e-4 rshunt=1e15"; \
+	  for cell in $(DEMO_NETLISTS); do echo ".include $(CURDIR)/$$cell"; done; \
 	  tail -n +2 benches/demo.sp; } > $(DEMO)/benches/demo.sp
 	cd $(DEMO)/benches && ngspice -b demo.sp > demo.log 2>&1; status=$$?; grep -E '^(held_|in_lowest)' demo.log; \
 	  if [ $$status -ne 0 ] || grep -q '^Error' demo.log || [ $$(grep -c '^held_' demo.log) -ne 3 ]; then \

@@ -33,7 +33,7 @@ def main(source, target):
     axes[3].plot(time, waves["HIT"])
     axes[3].set_ylabel("HIT (V)")
     axes[3].set_xlabel("time (us)")
-    figure.suptitle("Channel at typical: 1, 10 and 100 photoelectrons (schematic, make)")
+    figure.suptitle("Channel at typical with the extracted comparator and monostable:\n1, 10 and 100 photoelectrons (make demo)")
     figure.tight_layout()
     figure.savefig(target, dpi=90)
 
