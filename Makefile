@@ -109,16 +109,17 @@ test: all
 	@cat signoff/pending
 
 # CROSSINGS
-# Each block's shortest bench runs once at every crossing of the ranges, on the schematic and outside CI,
-# two runs at a time and the longest first. results.txt keeps every run's figures or its failure, and the
-# target fails once all have run if a run failed or its deck does not exist.
+# Each block's shortest bench runs once at every crossing of the ranges, outside CI, two runs at a time and
+# the longest first. The drawn cells are simulated as extracted and the others from their schematics.
+# results.txt keeps every run's figures or its failure, and the target fails once all have run if a run
+# failed or its deck does not exist.
 CROSSINGS := ss_cold ff_hot_low ss_passives_fast ff_passives_slow
 CROSSINGS_HOT := ff_hot_low ff_passives_slow
 CROSSING_BENCHES := channel_gain bias_startup timing comparator_offset integrator_loop buffer_loop monostable_loop gate_length
 CROSSING_RUNS := $(BUILD)/crossings
 
 .PHONY: crossings
-crossings: $(NETLISTS) $(BUILD)/rtl/sequencer.vvp
+crossings: $(NETLISTS) $(EXTRACTED) $(BUILD)/rtl/sequencer.vvp
 	@rm -rf $(CROSSING_RUNS); mkdir -p $(CROSSING_RUNS)
 	{ for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do echo $$bench $$corner; done; done; \
 	  for corner in $(CROSSINGS_HOT); do echo hold_droop $$corner; done; } | \

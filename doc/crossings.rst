@@ -43,10 +43,10 @@ Crossings
      - 85 C
      - wcs
 
-The crossings are the corners of benches/crossings.toml, which lists the same cells and schematic
-netlists as signoff/apugate.toml. It keeps the simulator options with which these figures were made
-(trtol 7 where XSPICE devices sit), which signoff/apugate.toml has since dropped for trtol 1. It lives
-outside signoff/, so CI does not run it.
+The crossings are the corners of benches/crossings.toml, which lists the same cells, netlists and
+simulator options as signoff/apugate.toml. The runs are on the extracted comparator and monostable
+(build/layout/, less the floating rppd bodies), with the other blocks as schematics, as in the sign-off
+runs. The file lives outside signoff/, so CI does not run it.
 
 Benches
 -------
@@ -74,15 +74,16 @@ droop row holds at 85 C, and comparator_offset runs its nominal sample.
 ``make crossings`` runs every bench at every crossing with
 ``signoff sim benches/crossings.toml BENCH --corner CROSSING``, two runs at a time, and collects what each
 run prints in build/crossings/results.txt. A run that fails or a deck that does not exist is written
-there as not run, and the target then fails. The whole target took 19 minutes on two cores, most of it
-in the four channel_gain runs.
+there as not run, and the target then fails. The earlier run on the schematic took 19 minutes on two
+cores, most of it in the four channel_gain runs.
 
 Results
 -------
 
-Every figure below comes from the schematic, with junction areas and estimated wire loads, as printed
-by ``make crossings``. Limits are those of the rows in signoff/apugate.toml and its locked limits. Figures
-with no row are listed for reference. Every row was met at every crossing.
+The table below is from the earlier run of ``make crossings`` on the schematic, with junction areas,
+estimated wire loads and trtol 7 where XSPICE devices sit. It is not yet a run on the extracted core.
+Limits are those of the rows in signoff/apugate.toml and its locked limits. Figures with no row are
+listed for reference. Every row was met at every crossing of that run.
 
 =================  =================  ================  =============  ==================  ======
 Bench              Figure             Crossing          Value          Limit               Result
@@ -155,7 +156,7 @@ channel_gain       hit_settle_mv      ss_passives_fast  < 0.001 mV     none     
 channel_gain       hit_settle_mv      ff_passives_slow  < 0.001 mV     none                no row
 =================  =================  ================  =============  ==================  ======
 
-We note the following.
+We note the following from that run.
 
 - The gain follows the cap_cmim corner of Cf, from 45.0 mV/pC with wcs passives to 55.1 mV/pC with bcs
   passives, which leaves 2.4 mV/pC to either end of the row.
