@@ -38,12 +38,13 @@ $(BUILD)/rtl/sequencer.vvp: rtl/sequencer_cosim.sv rtl/sequencer.sv
 
 # FLOW
 # The sequencer through the stock OpenROAD flow in build/flow, and the channel's bridges from its result.
-# spice/sequencer_edges.spice is committed, so the channel benches do not wait for the flow.
+# spice/sequencer_edges.spice is committed, so the channel benches do not wait for the flow. edges.py
+# runs the flow itself, so edges does not depend on flow.
 .PHONY: flow edges
 flow:
 	flow/run.sh
 
-edges: flow
+edges:
 	python3 flow/edges.py
 
 # LAYOUT
@@ -70,9 +71,12 @@ $(BUILD)/layout/layout.png: $(LAYOUTS) layout/plot_layout.py
 
 # DEMO
 # The channel at typical on three events, run by plain ngspice on copies of the decks with $ROOT filled in.
+# It is simulated as it is signed off, with the drawn cells extracted and the others from their schematics.
+DEMO_NETLISTS := $(filter-out $(DRAWN:%=$(BUILD)/xschem/%.spice),$(NETLISTS)) $(EXTRACTED)
+
 demo: $(DEMO)/waveforms.png
 
-$(DEMO)/waveforms.png: $(NETLISTS) $(BUILD)/rtl/sequencer.vvp spice/channel.spice spice/sequencer_edges.spice benches/demo.sp benches/board.spice benches/pmt_pulse.spice benches/channel_bench.spice benches/plot_waveforms.py
+$(DEMO)/waveforms.png: $(DEMO_NETLISTS) $(BUILD)/rtl/sequencer.vvp spice/channel.spice spice/sequencer_edges.spice benches/demo.sp benches/board.spice benches/pmt_pulse.spice benches/channel_bench.spice benches/plot_waveforms.py
 	@mkdir -p $(DEMO)/benches $(DEMO)/spice
 	sed 's|\$$ROOT|$(CURDIR)|g' spice/channel.spice > $(DEMO)/spice/channel.spice
 	cp spice/sequencer_edges.spice $(DEMO)/spice/
@@ -82,8 +86,8 @@ $(DEMO)/waveforms.png: $(NETLISTS) $(BUILD)/rtl/sequencer.vvp spice/channel.spic
 	{ head -n 1 benches/demo.sp; \
 	  for part in MOSlv:mos_tt MOShv:mos_tt RES:res_typ CAP:cap_typ HBT:hbt_typ DIO:dio_tt; do \
 	    echo ".lib $(MODELS)/corner$${part%%:*}.lib $${part#*:}"; done; \
-	  echo ".option method=gear reltol=1e-4"; \
-	  for cell in $(NETLISTS); do echo ".include $(CURDIR)/$$cell"; done; \
+	  echo ".option method=gear reltol=1e-4 rshunt=1e15"; \
+	  for cell in $(DEMO_NETLISTS); do echo ".include $(CURDIR)/$$cell"; done; \
 	  tail -n +2 benches/demo.sp; } > $(DEMO)/benches/demo.sp
 	cd $(DEMO)/benches && ngspice -b demo.sp > demo.log 2>&1; status=$$?; grep -E '^(held_|in_lowest)' demo.log; \
 	  if [ $$status -ne 0 ] || grep -q '^Error' demo.log || [ $$(grep -c '^held_' demo.log) -ne 3 ]; then \
@@ -109,16 +113,17 @@ test: all
 	@cat signoff/pending
 
 # CROSSINGS
-# Each block's shortest bench runs once at every crossing of the ranges, on the schematic and outside CI,
-# two runs at a time and the longest first. results.txt keeps every run's figures or its failure, and the
-# target fails once all have run if a run failed or its deck does not exist.
+# Each block's shortest bench runs once at every crossing of the ranges, outside CI, two runs at a time and
+# the longest first. The drawn cells are simulated as extracted and the others from their schematics.
+# results.txt keeps every run's figures or its failure, and the target fails once all have run if a run
+# failed or its deck does not exist.
 CROSSINGS := ss_cold ff_hot_low ss_passives_fast ff_passives_slow
 CROSSINGS_HOT := ff_hot_low ff_passives_slow
 CROSSING_BENCHES := channel_gain bias_startup timing comparator_offset integrator_loop buffer_loop monostable_loop gate_length
 CROSSING_RUNS := $(BUILD)/crossings
 
 .PHONY: crossings
-crossings: $(NETLISTS) $(BUILD)/rtl/sequencer.vvp
+crossings: $(NETLISTS) $(EXTRACTED) $(BUILD)/rtl/sequencer.vvp
 	@rm -rf $(CROSSING_RUNS); mkdir -p $(CROSSING_RUNS)
 	{ for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do echo $$bench $$corner; done; done; \
 	  for corner in $(CROSSINGS_HOT); do echo hold_droop $$corner; done; } | \
