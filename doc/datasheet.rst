@@ -627,7 +627,7 @@ estimate from .noise, since ngspice has no periodic noise analysis.
 Input range
 ~~~~~~~~~~~
 
-At 20 pC IN falls to -0.13 V (``make``, schematic, typical), 1.33 V below VCM, and OUT holds 2.18 V.
+At 20 pC IN falls to -0.14 V (``make``, extracted core, typical), 1.34 V below VCM, and OUT holds 2.19 V.
 Above 20 pC IN falls by about 66 mV per pC more, and the pad's diode to VSS, which is not part of this
 IP, starts to conduct near -0.5 V, at about 26 pC. INT leaves the range of 1.2 to 2.2 V over which the
 integrator was designed at the same 20 pC, so the range above 20 pC is not specified. No run covers it.
