@@ -51,7 +51,8 @@ let index = 0
 foreach count 1 100
   alterparam photoelectrons = $count
   reset
-  tran 0.05n 150n
+  * The pulse's vertices, 0.25 ns apart, set the step over the onset, where the delay is measured.
+  tran 0.5n 150n
   let crossing = -1
   let opening = -1
   meas tran crossing when v(IN)=v(VTH) fall=1
