@@ -29,7 +29,7 @@ cpin RMONO 0 5p
 
 .save v(GATE) v(RESET_N) v(xmonostable.en)
 .control
-tran 1n 4u
+tran 4n 4u
 let opening = -1
 let closing = -1
 meas tran opening when v(GATE)=$&half_vdd rise=1
