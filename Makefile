@@ -17,7 +17,7 @@ PYTHON_EXE ?= python3
 all: netlists rtl layout demo
 
 # NETLISTS
-netlists: $(NETLISTS) benches/pmt_pulse.spice
+netlists: $(NETLISTS) $(BUILD)/xschem/comparator_schematic.spice benches/pmt_pulse.spice
 
 # The PMT pulse's PWL is generated and committed.
 benches/pmt_pulse.spice: benches/pmt_pulse.py
@@ -28,6 +28,11 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) -N $(@F) $<
 	@grep -qi '^\.subckt $* ' $@ || { echo "Error: $@ has no .subckt $*"; rm -f $@; exit 1; }
+
+# The offset bench simulates the schematic comparator beside the extracted core, so it gets its own name.
+$(BUILD)/xschem/comparator_schematic.spice: $(BUILD)/xschem/comparator.spice
+	sed 's/^\.subckt comparator /.subckt comparator_schematic /' $< > $@
+	@grep -q '^\.subckt comparator_schematic ' $@ || { echo "Error: $@ has no .subckt comparator_schematic"; rm -f $@; exit 1; }
 
 # RTL
 rtl: $(BUILD)/rtl/sequencer.vvp

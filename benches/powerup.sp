@@ -28,7 +28,7 @@ cout OUT 0 15p
 * CHANNEL
 xboard anode IN board
 xchannel IN VTH VCM RMONO OUT CLK RST_N STROBE READ_REQ CLEAR HIT PEDESTAL VDD VDDD 0 channel
-xclk_driver clk_source CLK logic_driver
+xclk_driver clk_source CLK clock_driver
 xrst_driver rst_source RST_N logic_driver
 xstrobe_driver strobe_source STROBE logic_driver
 xread_driver read_source READ_REQ logic_driver
