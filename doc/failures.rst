@@ -151,6 +151,10 @@ Benches
   there, and the XSPICE devices held trtol at 1. The clock driver now has no pad capacitor, and the
   benches whose rows do not judge the logic drive the logic nets from bench sources, with no clock and
   no XSPICE device in the run.
+- **Time reversal under a smooth clock.** hold_droop voided itself at tt with a time reversal error
+  from the Icarus shim at the event's onset. Its clock was a B-source, which gives the solver no
+  breakpoints, so the analog step crossed clock edges that Icarus had already passed. The clock is now
+  two bursts of a pulse source with a pulse count, whose edges are breakpoints.
 - **Measured value named after a node.** A measured value called hit replaced the vector of v(HIT), and
   the later measurements of HIT failed. Measured values now take names that no saved node has.
 
