@@ -1,130 +1,277 @@
 Apugate pile-up of 2 pC at 50, 300 and 600 ns after the re-arm that follows a 20 pC event
 .param vdd=3.3 vddd=1.2 threshold=7m
 .csparam half_vdd={vdd/2}
-.include channel_bench.spice
+.csparam half_vddd={vddd/2}
+.include core_bench.spice
 
-* TIMED EVENTS
-* The re-arm time follows the corner, so each event after the lone one is placed while the run is paused,
-* by altering the source that holds its start time in microseconds. The pulse is the board's PMT pulse.
-.subckt pmt_pulse_at ANODE START params: charge=2p
-.param rise=3n fall=15n peak={charge/(0.5*rise+fall)}
-bpulse ANODE 0 i={time < v(START)*1e-6 ? 0 : time < v(START)*1e-6+rise ? peak*(time-v(START)*1e-6)/rise : peak*exp(-(time-v(START)*1e-6-rise)/fall)}
-.ends pmt_pulse_at
-
-* Logic levels from the board with 1 ns edges.
-.func logic_pulse(begin, width) {max(0, min(1, min((time - begin) / 1n, (begin + width + 1n - time) / 1n)))}
+vvth vth_board 0 {1.2 - threshold}
+vread read_source 0 0
 
 * EVENTS
 * A lone 2 pC event first, then three cases. Each case is a 20 pC event with no strobe, so the hold keeps
 * the previous result, and a 2 pC event a set time after RESET_N falls at the end of that gate. Every 2 pC
-* event is strobed 1.0 us after it and cleared 2.0 us after it.
-vlone lone_at 0 1.6
-vbig1 big1_at 0 1000
-vsmall1 small1_at 0 1000
-vbig2 big2_at 0 1000
-vsmall2 small2_at 0 1000
-vbig3 big3_at 0 1000
-vsmall3 small3_at 0 1000
-xlone anode lone_at pmt_pulse_at charge=2p
-xbig1 anode big1_at pmt_pulse_at charge=20p
-xsmall1 anode small1_at pmt_pulse_at charge=2p
-xbig2 anode big2_at pmt_pulse_at charge=20p
-xsmall2 anode small2_at pmt_pulse_at charge=2p
-xbig3 anode big3_at pmt_pulse_at charge=20p
-xsmall3 anode small3_at pmt_pulse_at charge=2p
+* event is strobed 1.0 us after it. The re-arm time follows the corner, so each later event is placed
+* while the run is paused. Every event is the board's pulse shape, read from an instance that starts
+* after the run, scaled to its charge.
+xshape anode pmt_pulse charge=1p start=1
+xlone anode placed_pulse arming=150n
+xlarge1 anode placed_pulse arming=150n
+xlarge2 anode placed_pulse arming=150n
+xlarge3 anode placed_pulse arming=150n
+xsmall1 anode placed_pulse arming=40n
+xsmall2 anode placed_pulse arming=40n
+xsmall3 anode placed_pulse arming=40n
 
-vclk clk_source 0 pulse(0 {vddd} 5n 1n 1n 11.5n 25n)
-bstrobe strobe_source 0 v={vddd * (logic_pulse(v(lone_at)*1e-6 + 1u, 50n) + logic_pulse(v(small1_at)*1e-6 + 1u, 50n)
-+ + logic_pulse(v(small2_at)*1e-6 + 1u, 50n) + logic_pulse(v(small3_at)*1e-6 + 1u, 50n))}
-bclear clear_source 0 v={vddd * (logic_pulse(v(lone_at)*1e-6 + 2u, 100n) + logic_pulse(v(small1_at)*1e-6 + 2u, 100n)
-+ + logic_pulse(v(small2_at)*1e-6 + 2u, 100n) + logic_pulse(v(small3_at)*1e-6 + 2u, 100n))}
-vread read_source 0 0
+* SEQUENCER OUTPUTS
+* The control block switches KEEP, SAMPLE and ARM where rtl/sequencer.sv switches them, with no clock in
+* the run. RST_N rises at 50 ns, its synchroniser lets the registers go at the third clock edge after it,
+* and the first track holds SAMPLE high from the fourth edge to the 44th. GATE_N reaches two synchronising
+* flops, so the synchronised gate rises at the second edge after GATE_N falls and falls at the second after
+* it rises, and ARM, which is that gate or its last value, rises one edge later and falls two edges later.
+* STROBE takes two flops and an edge detect, so a strobe is taken at the third edge after it, when the
+* synchronised gate is high there. KEEP and SAMPLE rise at that edge, SAMPLE falls 8 cycles later once
+* the gate has been open for 32, KEEP 2 cycles after SAMPLE, and HIT 4 cycles after KEEP. CLEAR returns
+* the sequencer to IDLE long before the next strobe. HIT is the bench's decision: a strobe is taken, and
+* HIT raised, exactly where the sequencer would take it.
+xkeep keep_source scheduled_level
+xsample sample_source scheduled_level
+xarm arm_source scheduled_level
 
-.save v(OUT) v(HIT) v(xchannel.xcore.gate) v(xchannel.xcore.reset_n)
-
+* With ngspice's default trtol of 7 the time step collapsed where a 20 pC gate closes. The channel runs
+* with the sequencer's RTL have trtol 1, which XSPICE sets, and so do these.
+.option trtol=1
+.save v(OUT) v(gate_n) v(xcore.reset_n) v(xcore.xmonostable.en)
 .control
-* LONE EVENT
-* The gate lasts at least 1.7 us, so RESET_N is high 0.9 us after the event, and the run pauses once it
-* falls. Each 20 pC event then comes 1.0 us after the previous re-arm, past the monostable's hold-off,
-* which reaches 0.73 us at slow_cold.
-stop when time > 2.5u when v(xchannel.xcore.reset_n) < $&half_vdd
-tran 2n 40u
-let rearm = -1
-meas tran rearm when v(xchannel.xcore.reset_n)=$&half_vdd fall=1 td=2.5u
-if rearm < 2.5u
-  echo "Error: the lone event's gate did not re-arm"
-end
-let big = rearm + 1u
-let starts_us = big * 1e6
-alter vbig1 dc = $&starts_us
-
-* CASES
-let aims = vector(4)
-let aims[1] = 50n
-let aims[2] = 300n
-let aims[3] = 600n
-let bigs = vector(4)
-let smalls = vector(4)
-foreach case 1 2 3
-  delete all
-  let bigs[$case] = big
-  let opened = big + 1u
-  stop when time > $&opened when v(xchannel.xcore.reset_n) < $&half_vdd
-  resume
-  let rearm = -1
-  meas tran rearm when v(xchannel.xcore.reset_n)=$&half_vdd fall=1 td=$&opened
-  if rearm < opened
-    echo "Error: the 20 pC gate of case $case did not re-arm"
-  end
-  let small = rearm + aims[$case]
-  let smalls[$case] = small
-  let starts_us = small * 1e6
-  alter vsmall$case dc = $&starts_us
-  let big = small + (rearm - bigs[$case]) + 1u
-  let starts_us = big * 1e6
-  if $case = 1
-    alter vbig2 dc = $&starts_us
-  end
-  if $case = 2
-    alter vbig3 dc = $&starts_us
-  end
-end
+* FIRST TRACK
+let wave = 0 * vector(8)
+let rise = clock_first + 4 * clock_period + sample_rise
+let fall = clock_first + 44 * clock_period + sample_fall
+let wave[0] = rise
+let wave[1] = 0
+let wave[2] = rise + sample_rise_ramp
+let wave[3] = logic_high
+let wave[4] = fall
+let wave[5] = logic_high
+let wave[6] = fall + sample_fall_ramp
+let wave[7] = 0
+alter @i.xsample.ilevel[pwl] = wave
+let template = @i.xshape.ipulse[pwl]
+let template_length = length(template)
+stop when time = 1u
+tran 2n 40u 0 10n
 delete all
-let finish = smalls[3] + 2.05u
-stop when time > $&finish
-resume
 
-* LONE HELD VALUE
+* EVENTS
+* Kinds: 0 the lone event at its set start, 1 a 20 pC event with no strobe, 2 a strobed 2 pC event at
+* its aim after the last re-arm. The run pauses where each gate opens, where it closes and where RESET_N
+* falls, and the sequencer's edges and the next event are set then. An altered scheduled level reads its
+* first vertex at the next breakpoint. While a gate opens the pulse's own vertices are such breakpoints,
+* and after it closes a stop 1 ns on makes one.
+compose kinds values 0 1 2 1 2 1 2
+compose aims values 0 0 50n 0 300n 0 600n
+compose charges values 2p 20p 2p 20p 2p 20p 2p
+compose armings values 150n 150n 40n 150n 40n 150n 40n
+let starts = 0 * vector(7)
+let taken = 0 * vector(7)
+let hits = 0 * vector(7)
+let rearm = 0
+let ready = 0
+let failed = 0
+let index = 0
+while index < 7
+  let kind = kinds[index]
+  let start = 1.6u
+  set slot = xlone
+  let case = floor((index + 1) / 2)
+  if kind = 1
+    let start = ready
+    set slot = xlarge$&case
+  end
+  if kind = 2
+    let start = rearm + aims[index]
+    set slot = xsmall$&case
+  end
+  if start < time[length(time) - 1] + armings[index]
+    echo "Error: event $&index is placed too late to be read by its source"
+    let failed = 1
+    break
+  end
+  let wave = template
+  let k = 0
+  while k < template_length - 2
+    let wave[k] = template[k + 2] - template[2] + start
+    let wave[k + 1] = template[k + 3] * charges[index] / 1p
+    let k = k + 2
+  end
+  let wave[template_length - 2] = 1
+  let wave[template_length - 1] = 0
+  alter @v.{$slot}.vshape[pwl] = wave
+  let starts[index] = start
+
+  * GATE OPENS
+  let watch_end = start + 300n
+  let strobe_edge = floor((start + 1u + strobe_delay - clock_first) / clock_period) + 1
+  if kind <> 1
+    let watch_end = clock_first + strobe_edge * clock_period
+  end
+  stop when time > $&start when v(gate_n) < $&half_vddd
+  stop when time = $&watch_end
+  resume
+  delete all
+  let opened = -1
+  let gate_low = 2
+  meas tran gate_low min v(gate_n) from=$&start
+  if gate_low < half_vddd
+    meas tran opened when v(gate_n)=$&half_vddd fall=1 td=$&start
+  end
+  if opened > start
+    let open_edge = floor((opened + gate_n_delay - clock_first) / clock_period) + 1
+    let wave = 0 * vector(4)
+    let rise = clock_first + (open_edge + 2) * clock_period + arm_rise
+    let wave[0] = rise
+    let wave[1] = 0
+    let wave[2] = rise + arm_rise_ramp
+    let wave[3] = logic_high
+    alter @i.xarm.ilevel[pwl] = wave
+
+    * HOLD
+    if kind <> 1 and open_edge <= strobe_edge
+      let taken[index] = 1
+      let drop_edge = strobe_edge + 10
+      if drop_edge < open_edge + 33
+        let drop_edge = open_edge + 33
+      end
+      let take = clock_first + (strobe_edge + 2) * clock_period
+      let drop = clock_first + drop_edge * clock_period
+      let release = drop + 2 * clock_period
+      let hits[index] = drop + 6 * clock_period
+      let wave = 0 * vector(8)
+      let wave[0] = take + sample_rise
+      let wave[1] = 0
+      let wave[2] = take + sample_rise + sample_rise_ramp
+      let wave[3] = logic_high
+      let wave[4] = drop + sample_fall
+      let wave[5] = logic_high
+      let wave[6] = drop + sample_fall + sample_fall_ramp
+      let wave[7] = 0
+      alter @i.xsample.ilevel[pwl] = wave
+      let wave[0] = take + keep_rise
+      let wave[2] = take + keep_rise + keep_rise_ramp
+      let wave[4] = release + keep_fall
+      let wave[6] = release + keep_fall + keep_fall_ramp
+      alter @i.xkeep.ilevel[pwl] = wave
+    end
+
+    * GATE CLOSES
+    let settled = opened + 10n
+    stop when time > $&settled when v(gate_n) > $&half_vddd
+    resume
+    delete all
+    let closed = -1
+    meas tran closed when v(gate_n)=$&half_vddd rise=1 td=$&settled
+    let close_edge = floor((closed + gate_n_delay - clock_first) / clock_period) + 1
+    if closed < opened or (taken[index] = 1 and (close_edge <= strobe_edge or close_edge + 2 < open_edge + 33))
+      echo "Error: the gate of event $&index closed before its hold was scheduled"
+      let failed = 1
+      break
+    end
+    let wave = 0 * vector(4)
+    let fall = clock_first + (close_edge + 3) * clock_period + arm_fall
+    let wave[0] = fall
+    let wave[1] = logic_high
+    let wave[2] = fall + arm_fall_ramp
+    let wave[3] = 0
+    alter @i.xarm.ilevel[pwl] = wave
+    let kick = time[length(time) - 1] + 1n
+    stop when time = $&kick
+    resume
+    delete all
+
+    * RE-ARM
+    stop when v(xcore.reset_n) < $&half_vdd
+    resume
+    delete all
+    let rearm = -1
+    meas tran rearm when v(xcore.reset_n)=$&half_vdd fall=1 td=$&closed
+    if rearm < closed
+      echo "Error: the gate of event $&index did not re-arm"
+      let failed = 1
+      break
+    end
+    let ready = rearm + 1u
+  else
+    if kind < 2
+      echo "Error: event $&index opened no gate"
+      let failed = 1
+      break
+    end
+  end
+  if kind <> 1 and ready < watch_end + 200n
+    let ready = watch_end + 200n
+  end
+  let index = index + 1
+end
+let finish = starts[6] + 2.05u
+if failed = 0 and time[length(time) - 1] < finish
+  stop when time = $&finish
+  resume
+end
+
+* ONSETS
+* Each event must be resolved at its onset by its PWL's 0.25 ns vertices.
+let count = length(time)
+let later = time[1, count - 1]
+let earlier = time[0, count - 2]
+let gaps = later - earlier
+let index = 0
+while index < 7
+  let start = starts[index]
+  let onset_end = start + 23n
+  let inside = (earlier ge start) and (later le onset_end)
+  let widest = vecmax(gaps * inside)
+  if widest > 0.26n or widest <= 0
+    echo "Error: the onset of event $&index is not resolved, with steps of up to $&widest s"
+  end
+  let index = index + 1
+end
+
+* LONE EVENT
 let lone_held = -1
-let lone_hit = -1
-meas tran lone_held find v(OUT) at=3.59u
-meas tran lone_hit find v(HIT) at=3.59u
-if lone_hit < 0.5
+let reading = starts[0] + 1.99u
+meas tran lone_held find v(OUT) at=$&reading
+if taken[0] = 0 or lone_held < 0
   echo "Error: the lone 2 pC event was not flagged"
 end
+let rearm = -1
+let enabled = -1
+meas tran rearm when v(xcore.reset_n)=$&half_vdd fall=1 td=$&reading
+meas tran enabled when v(xcore.xmonostable.en)=$&half_vdd rise=1 td=$&rearm
+if rearm < reading or enabled < rearm
+  echo "Error: the monostable's hold-off after the lone event could not be read"
+end
+let holdoff_ns = (enabled - rearm) * 1e9
 
 * EACH CASE
 * A case is taken when its gate opens and HIT follows its strobe, and left when neither happens. Any
 * other outcome counts as partial.
-let taken = vector(4)
-let differences_mv = vector(4)
+let case_taken = 0 * vector(4)
+let differences_mv = 0 * vector(4)
 let partial = 0
 foreach case 1 2 3
-  let small = smalls[$case]
+  let index = 2 * $case
+  let small = starts[index]
   let watch_end = small + 1u
   let reading = small + 1.99u
-  let gate_peak = -1
+  let gate_low = -1
   let held = -1
-  let flag_level = -1
-  meas tran gate_peak max v(xchannel.xcore.gate) from=$&small to=$&watch_end
+  meas tran gate_low min v(gate_n) from=$&small to=$&watch_end
   meas tran held find v(OUT) at=$&reading
-  meas tran flag_level find v(HIT) at=$&reading
-  if gate_peak < 0 or held < 0 or flag_level < -0.1
+  if gate_low < -0.5 or held < 0 or (taken[index] = 1 and reading <= hits[index])
     echo "Error: case $case could not be read"
   end
-  let gated = gate_peak gt $&half_vdd
-  let flagged = flag_level gt 0.5
-  let taken[$case] = gated * flagged
+  let gated = gate_low lt $&half_vddd
+  let flagged = taken[index]
+  let case_taken[$case] = gated * flagged
   if gated + flagged = 1
     let partial = partial + 1
   end
@@ -132,11 +279,13 @@ foreach case 1 2 3
 end
 
 * FIGURES
-let value = taken[1]
+echo "lone_held_v = $&lone_held"
+echo "holdoff_ns = $&holdoff_ns"
+let value = case_taken[1]
 echo "pileup_50ns_taken = $&value"
-let value = taken[2]
+let value = case_taken[2]
 echo "pileup_300ns_taken = $&value"
-let value = taken[3]
+let value = case_taken[3]
 echo "pileup_600ns_taken = $&value"
 let value = differences_mv[1]
 echo "pileup_50ns_mv = $&value"
