@@ -1,0 +1,4 @@
+Apugate hits of 0.2 pC at the end of the monostable's hold-off after a 20 pC event
+.param vdd=3.3 vddd=1.2 threshold=7m hit_charge=0.2p
+.include holdoff.spice
+.end
