@@ -61,7 +61,7 @@ let wave[7] = 0
 alter @i.xsample.ilevel[pwl] = wave
 let template = @i.xshape.ipulse[pwl]
 let template_length = length(template)
-stop when time = 1u
+stop when time > 1u
 tran 2n 40u 0 10n
 delete all
 
@@ -70,7 +70,9 @@ delete all
 * from the end of the hold-off. The run pauses where each gate opens, where it closes and where RESET_N
 * falls, and the sequencer's edges and the next event are set then. An altered scheduled level reads its
 * first vertex at the next breakpoint. While a gate opens the pulse's own vertices are such breakpoints,
-* and after it closes a stop 1 ns on makes one.
+* and after it closes a stop 1 ns on makes one, since ngspice sets a breakpoint for each stop at a later
+* time given during a run. Stops at a time use '>', because a stop with '=' was passed by where no time
+* point fell exactly on it.
 let count = 11
 let kinds = 0 * vector(count)
 let charges = 0 * vector(count)
@@ -138,7 +140,7 @@ while index < count
     let watch_end = clock_first + strobe_edge * clock_period
   end
   stop when time > $&start when v(gate_n) < $&half_vddd
-  stop when time = $&watch_end
+  stop when time > $&watch_end
   resume
   delete all
   let opened = -1
@@ -206,7 +208,7 @@ while index < count
     let wave[3] = 0
     alter @i.xarm.ilevel[pwl] = wave
     let kick = time[length(time) - 1] + 1n
-    stop when time = $&kick
+    stop when time > $&kick
     resume
     delete all
 
@@ -236,7 +238,7 @@ while index < count
   if index = 0 and failed = 0
     let enabled = -1
     let settled = rearm + 1u
-    stop when time = $&settled
+    stop when time > $&settled
     resume
     delete all
     let ready = settled + 200n
@@ -255,7 +257,7 @@ while index < count
 end
 let finish = starts[count - 1] + 2.05u
 if failed = 0 and time[length(time) - 1] < finish
-  stop when time = $&finish
+  stop when time > $&finish
   resume
 end
 

@@ -7,8 +7,9 @@ vvth vth_board 0 {1.2 - threshold}
 vread read_source 0 0
 
 * EVENTS
-* After the first track of the hold, one event every 3.5 us, each strobed 1.0 us after it and cleared 1.7 us after it. The spacing covers the
-* longest gate, ARM and the monostable's hold-off, so each event is taken whole.
+* After the first track of the hold, one event every 3.5 us, each strobed 1.0 us after it and read
+* 1.69 us after it. The spacing covers the longest gate, ARM and the monostable's hold-off, so each
+* event is taken whole.
 * Each event is the board's pulse shape, read from an instance that starts after the run, scaled to its
 * charge and placed by the control block.
 xshape anode pmt_pulse charge=1p start=1
@@ -52,7 +53,7 @@ let wave[5] = logic_high
 let wave[6] = fall + sample_fall_ramp
 let wave[7] = 0
 alter @i.xsample.ilevel[pwl] = wave
-stop when time = 1u
+stop when time > 1u
 tran 2n 26.1u 0 10n
 delete all
 let template = @i.xshape.ipulse[pwl]
@@ -75,9 +76,11 @@ foreach charge 0.2p 0.5p 1p 2p 5p 10p 20p
 end
 
 * EVENTS
-* The run pauses where the gate opens and where it closes, and the sequencer's edges that follow are
-* set then. An altered scheduled level reads its first vertex at the next breakpoint. While the gate
-* opens the pulse's own vertices are such breakpoints, and after it closes a stop 1 ns on makes one.
+* The run pauses where the gate opens and where it closes, and the sequencer's edges that follow are set
+* then. An altered scheduled level reads its first vertex at the next breakpoint. While the gate opens
+* the pulse's own vertices are such breakpoints, and after it closes a stop 1 ns on makes one, since
+* ngspice sets a breakpoint for each stop at a later time given during a run. Stops at a time use '>',
+* because a stop with '=' was passed by where no time point fell exactly on it.
 let readings = 0 * vector(7)
 let hits = 0 * vector(7)
 let index = 0
@@ -85,7 +88,7 @@ foreach start 1.6u 5.1u 8.6u 12.1u 15.6u 19.1u 22.6u
   let strobe_edge = floor(($start + 1u + strobe_delay - clock_first) / clock_period) + 1
   let strobe_sync = clock_first + strobe_edge * clock_period
   stop when time > $start when v(gate_n) < $&half_vddd
-  stop when time = $&strobe_sync
+  stop when time > $&strobe_sync
   resume
   delete all
   let opened = -1
@@ -156,7 +159,7 @@ foreach start 1.6u 5.1u 8.6u 12.1u 15.6u 19.1u 22.6u
   let wave[3] = 0
   alter @i.xarm.ilevel[pwl] = wave
   let kick = time[length(time) - 1] + 1n
-  stop when time = $&kick
+  stop when time > $&kick
   resume
   delete all
   let readings[index] = $start + 1.69u

@@ -57,16 +57,18 @@ let wave[7] = 0
 alter @i.xsample.ilevel[pwl] = wave
 let template = @i.xshape.ipulse[pwl]
 let template_length = length(template)
-stop when time = 1u
+stop when time > 1u
 tran 2n 40u 0 10n
 delete all
 
 * EVENTS
-* Kinds: 0 the lone event at its set start, 1 a 20 pC event with no strobe, 2 a strobed 2 pC event at
-* its aim after the last re-arm. The run pauses where each gate opens, where it closes and where RESET_N
+* Kinds: 0 the lone event at its set start, 1 a 20 pC event with no strobe, 2 a strobed 2 pC event at its
+* aim after the last re-arm. The run pauses where each gate opens, where it closes and where RESET_N
 * falls, and the sequencer's edges and the next event are set then. An altered scheduled level reads its
 * first vertex at the next breakpoint. While a gate opens the pulse's own vertices are such breakpoints,
-* and after it closes a stop 1 ns on makes one.
+* and after it closes a stop 1 ns on makes one, since ngspice sets a breakpoint for each stop at a later
+* time given during a run. Stops at a time use '>', because a stop with '=' was passed by where no time
+* point fell exactly on it.
 compose kinds values 0 1 2 1 2 1 2
 compose aims values 0 0 50n 0 300n 0 600n
 compose charges values 2p 20p 2p 20p 2p 20p 2p
@@ -115,7 +117,7 @@ while index < 7
     let watch_end = clock_first + strobe_edge * clock_period
   end
   stop when time > $&start when v(gate_n) < $&half_vddd
-  stop when time = $&watch_end
+  stop when time > $&watch_end
   resume
   delete all
   let opened = -1
@@ -183,7 +185,7 @@ while index < 7
     let wave[3] = 0
     alter @i.xarm.ilevel[pwl] = wave
     let kick = time[length(time) - 1] + 1n
-    stop when time = $&kick
+    stop when time > $&kick
     resume
     delete all
 
@@ -213,7 +215,7 @@ while index < 7
 end
 let finish = starts[6] + 2.05u
 if failed = 0 and time[length(time) - 1] < finish
-  stop when time = $&finish
+  stop when time > $&finish
   resume
 end
 
