@@ -600,17 +600,44 @@ Notes on the figures:
   integrator gave phase margins about 8 degrees lower (81 deg at tt, 77 deg at fast_hot), and within 3
   degrees for the buffer. Those copies are not kept as benches. The monostable's regulator is driven by a
   current into its reference node, with 100 kOhm and 5 pF on RMONO.
-- The comparator fires about 1 mV early on average, so the threshold on IN sits near -6 mV against the
-  -7 mV set on VTH. The offset row counts only the spread about that mean. The same 40 seeds on the
-  comparator's schematic gave 0.97 mV. The extracted netlist lists each finger of the pair and each
-  segment of the loads as a device of its own, each with its own draw of the kit's mismatch model, which
-  we take to be the cause without having shown it.
+- The offset row is judged on the comparator's schematic, as the specification asks. The offset bench
+  builds the board, the bias, the divider, the schematic comparator (comparator_schematic, which make
+  writes from the xschem netlist under its own name), the integrator held in reset and the extracted
+  monostable as its load. The comparator fires about 0.8 mV early on average, so the threshold on IN
+  sits near -6.2 mV against the -7 mV set on VTH, and the row counts only the spread about that mean.
+  The same 40 seeds on the extracted comparator give 0.71 mV (a run of the same bench while designing).
+  The extraction lists each of the pair's 16 fingers and each load segment as a device, and the kit's
+  mismatch model draws W and L once for each device without scaling by area, so that part of the
+  mismatch averages down by about the square root of the finger count. The previous bench, with every
+  block a schematic, read 0.97 mV on these seeds, since its seeds fell on more devices.
 - The channel benches simulate signoff's extraction of the drawn cells less one floating net for each
   rppd, which holds that resistor's body and its capacitance. The kit's rppd model carries that
   capacitance, and with the floating nets the benches ran three times slower. signoff/pending lists this.
 - The same benches at four crossings of the ranges (ss at 3.0 V and -20 C, ff at 3.0 V and 85 C, and
   each process with the other end's passives) met every row on the schematic, before the core was drawn
   and before the bridges came from the routed sequencer. doc/crossings.rst has the figures.
+
+Droop
+~~~~~
+
+hold_droop holds 20 pC and then 0.2 pC for 100 us each, at 85 C, with the channel in its state of use:
+the clock runs until ARM has fallen, so the integrator is re-armed while the hold holds, and the bench
+fails unless RESET_N is low and HIT high 10 us into each hold. The droop is 0.009 to 0.011 uV/us at the
+three corners, far below the 3 uV/us of a junction estimate that allows 10 pA on the hold node. We read
+the sample-and-hold schematic alone at ff, 85 C and 3.6 V, holding 2.2 V, with each path's current
+printed:
+
+- The hold node leaks about 36 fA in all, which droops the 3 pF by 0.013 uV/us.
+- The inner PMOS switch and its dummy sit in an n-well tied to OUT, which the buffer holds within
+  0.12 mV of the hold node, so their 4.1 um2 of p+ junction on that node sees almost no bias and passes
+  about 2 fA each. With that well on VDD the same run leaked 2 pA and drooped 0.73 uV/us.
+- The only reverse-biased junction left is the 1 um2 drain of the NMOS switch to the substrate, about
+  22 fA from the kit's junction model, the largest single path.
+- The T-switch's middle node is driven from OUT, so the switch channels see only the buffer's offset
+  across them and pass a few femtoamperes. The buffer's input gate draws 4 fA and the benches' 1 POhm
+  rshunt 2 fA.
+- The kit's cap_cmim model has no leakage, so the dielectric leakage of a real MIM capacitor is not in
+  these figures.
 
 Noise
 ~~~~~
