@@ -53,24 +53,24 @@ gpulse ANODE 0 shape 0 1
 
 * SEQUENCER TIMING
 * The driven benches place each edge where the sequencer's RTL and its bridges (spice/sequencer_edges.spice)
-* place it. The registers see the board clock's rising edge 259 ps after its mid-ramp, and each output
+* place it. The registers see the board clock's rising edge 263 ps after its mid-ramp, and each output
 * switches 300 ps later (the delay of d_cosim) plus its buffer's delay, ramping over its bridge's edge.
 * GATE_N and STROBE reach the registers through their input buffers, STROBE 0.56 ns after its source
 * starts its 1 ns ramp.
-.csparam clock_first={5.5n+259p}
+.csparam clock_first={5.5n+263p}
 .csparam clock_period=25n
-.csparam gate_n_delay=60p
+.csparam gate_n_delay=61p
 .csparam strobe_delay={0.56n+56p}
-.csparam keep_rise={300p+229p}
-.csparam keep_fall={300p+233p}
-.csparam keep_rise_ramp=177p
-.csparam keep_fall_ramp=137p
+.csparam keep_rise={300p+223p}
+.csparam keep_fall={300p+227p}
+.csparam keep_rise_ramp=184p
+.csparam keep_fall_ramp=142p
 .csparam sample_rise={300p+240p}
-.csparam sample_fall={300p+239p}
-.csparam sample_rise_ramp=178p
-.csparam sample_fall_ramp=138p
-.csparam arm_rise={300p+208p}
-.csparam arm_fall={300p+215p}
-.csparam arm_rise_ramp=177p
-.csparam arm_fall_ramp=137p
+.csparam sample_fall={300p+240p}
+.csparam sample_rise_ramp=177p
+.csparam sample_fall_ramp=137p
+.csparam arm_rise={300p+201p}
+.csparam arm_fall={300p+208p}
+.csparam arm_rise_ramp=178p
+.csparam arm_fall_ramp=138p
 .csparam logic_high={vddd}

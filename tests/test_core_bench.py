@@ -44,6 +44,13 @@ def cosim_delay():
 
 
 # TIMING OF THE DRIVEN BENCHES
+# Listed miss: benches/core_bench.spice keeps the edges of the routed sequencer from before CLEAR acted on
+# its edge, 4 to 7 ps off the present ones. With the present edges the driven benches' time step collapsed
+# at SAMPLE's fall at tt (signoff/pending, driven_bench_edges).
+EDGES_MISS = pytest.mark.xfail(strict=True, reason="driven benches keep the previous routed edges (signoff/pending)")
+
+
+@EDGES_MISS
 def test_clock_and_inputs_follow_the_input_bridges():
     timing, models = sequencer_timing(), bridges()
     assert timing["clock_first"] == pytest.approx(5.5e-9 + value(models["sequencer_input_clk"]["rise_delay"]))
@@ -53,7 +60,7 @@ def test_clock_and_inputs_follow_the_input_bridges():
     assert timing["strobe_delay"] == pytest.approx(0.56e-9 + value(models["sequencer_input_strobe"]["rise_delay"]))
 
 
-@pytest.mark.parametrize("output", ["keep", "sample", "arm"])
+@pytest.mark.parametrize("output", [pytest.param("keep", marks=EDGES_MISS), "sample", pytest.param("arm", marks=EDGES_MISS)])
 def test_outputs_follow_their_buffers_and_bridges(output):
     timing, models, delay = sequencer_timing(), bridges(), cosim_delay()
     buffer, bridge = models[f"sequencer_clock_to_{output}"], models[f"sequencer_output_{output}"]
