@@ -74,16 +74,16 @@ droop row holds at 85 C, and comparator_offset runs its nominal sample.
 ``make crossings`` runs every bench at every crossing with
 ``signoff sim benches/crossings.toml BENCH --corner CROSSING``, two runs at a time, and collects what each
 run prints in build/crossings/results.txt. A run that fails or a deck that does not exist is written
-there as not run, and the target then fails. The earlier run on the schematic took 19 minutes on two
-cores, most of it in the four channel_gain runs.
+there as not run, and the target then fails. The run below took about 20 minutes on two cores, beside
+other runs on the machine, most of it in the four channel_gain runs.
 
 Results
 -------
 
-The table below is from the earlier run of ``make crossings`` on the schematic, with junction areas,
-estimated wire loads and trtol 7 where XSPICE devices sit. It is not yet a run on the extracted core.
-Limits are those of the rows in signoff/apugate.toml and its locked limits. Figures with no row are
-listed for reference. Every row was met at every crossing of that run.
+The table below is from ``make crossings`` on the extracted comparator and monostable with the other
+blocks as schematics, with the PWL pulse and the benches of signoff/apugate.toml at the commit that
+added the hold-off benches. Limits are those of the rows in signoff/apugate.toml and its locked limits.
+Figures with no row are listed for reference. Every row was met at every crossing.
 
 =================  =================  ================  =============  ==================  ======
 Bench              Figure             Crossing          Value          Limit               Result
@@ -100,40 +100,52 @@ buffer_loop        pm_deg             ss_cold           78.4 deg       at least 
 buffer_loop        pm_deg             ff_hot_low        73.6 deg       at least 60 deg     met
 buffer_loop        pm_deg             ss_passives_fast  74.5 deg       at least 60 deg     met
 buffer_loop        pm_deg             ff_passives_slow  81.3 deg       at least 60 deg     met
-hold_droop         droop_uv_us        ff_hot_low        0.0114 uV/us   at most 5 uV/us     met
-hold_droop         droop_uv_us        ff_passives_slow  0.00865 uV/us  at most 5 uV/us     met
-timing             delay_1pe_ns       ss_cold           2.89 ns        at most 10 ns       met
-timing             delay_1pe_ns       ff_hot_low        4.20 ns        at most 10 ns       met
-timing             delay_1pe_ns       ss_passives_fast  2.85 ns        at most 10 ns       met
-timing             delay_1pe_ns       ff_passives_slow  3.98 ns        at most 10 ns       met
-timing             walk_ns            ss_cold           0.877 ns       at most 6 ns        met
-timing             walk_ns            ff_hot_low        1.86 ns        at most 6 ns        met
-timing             walk_ns            ss_passives_fast  0.845 ns       at most 6 ns        met
-timing             walk_ns            ff_passives_slow  1.63 ns        at most 6 ns        met
-comparator_offset  offset_mv          ss_cold           -1.30 mV       none                no row
+hold_droop         droop_uv_us        ff_hot_low        0.0108 uV/us   at most 5 uV/us     met
+hold_droop         droop_uv_us        ff_passives_slow  0.0078 uV/us   at most 5 uV/us     met
+timing             delay_1pe_ns       ss_cold           2.79 ns        at most 10 ns       met
+timing             delay_1pe_ns       ff_hot_low        3.98 ns        at most 10 ns       met
+timing             delay_1pe_ns       ss_passives_fast  2.76 ns        at most 10 ns       met
+timing             delay_1pe_ns       ff_passives_slow  3.74 ns        at most 10 ns       met
+timing             walk_ns            ss_cold           0.843 ns       at most 6 ns        met
+timing             walk_ns            ff_hot_low        1.7 ns         at most 6 ns        met
+timing             walk_ns            ss_passives_fast  0.809 ns       at most 6 ns        met
+timing             walk_ns            ff_passives_slow  1.47 ns        at most 6 ns        met
+comparator_offset  offset_mv          ss_cold           -1.3 mV        none                no row
 comparator_offset  offset_mv          ff_hot_low        -0.261 mV      none                no row
 comparator_offset  offset_mv          ss_passives_fast  -1.15 mV       none                no row
 comparator_offset  offset_mv          ff_passives_slow  -0.502 mV      none                no row
 monostable_loop    pm_deg             ss_cold           74.8 deg       at least 60 deg     met
-monostable_loop    pm_deg             ff_hot_low        71.2 deg       at least 60 deg     met
-monostable_loop    pm_deg             ss_passives_fast  71.8 deg       at least 60 deg     met
-monostable_loop    pm_deg             ff_passives_slow  77.3 deg       at least 60 deg     met
-gate_length        gate_us            ss_cold           2.003 us       at least 1.7 us     met
-gate_length        gate_us            ff_hot_low        1.803 us       at least 1.7 us     met
-gate_length        gate_us            ss_passives_fast  1.805 us       at least 1.7 us     met
-gate_length        gate_us            ff_passives_slow  2.193 us       at least 1.7 us     met
-channel_gain       gain_mv_pc         ss_cold           49.5 mV/pC     42.5 to 57.5 mV/pC  met
-channel_gain       gain_mv_pc         ff_hot_low        55.1 mV/pC     42.5 to 57.5 mV/pC  met
-channel_gain       gain_mv_pc         ss_passives_fast  55.1 mV/pC     42.5 to 57.5 mV/pC  met
-channel_gain       gain_mv_pc         ff_passives_slow  45.0 mV/pC     42.5 to 57.5 mV/pC  met
-channel_gain       early_strobe_mv    ss_cold           -0.0652 mV     -2 to 2 mV          met
-channel_gain       early_strobe_mv    ff_hot_low        0.191 mV       -2 to 2 mV          met
-channel_gain       early_strobe_mv    ss_passives_fast  -0.0324 mV     -2 to 2 mV          met
-channel_gain       early_strobe_mv    ff_passives_slow  -0.0802 mV     -2 to 2 mV          met
-channel_gain       latency_spread_mv  ss_cold           -0.0211 mV     -2 to 2 mV          met
-channel_gain       latency_spread_mv  ff_hot_low        -0.453 mV      -2 to 2 mV          met
-channel_gain       latency_spread_mv  ss_passives_fast  -0.189 mV      -2 to 2 mV          met
-channel_gain       latency_spread_mv  ff_passives_slow  -0.0305 mV     -2 to 2 mV          met
+monostable_loop    pm_deg             ff_hot_low        71.1 deg       at least 60 deg     met
+monostable_loop    pm_deg             ss_passives_fast  71.9 deg       at least 60 deg     met
+monostable_loop    pm_deg             ff_passives_slow  77.1 deg       at least 60 deg     met
+gate_length        gate_us            ss_cold           2.029 us       at least 1.7 us     met
+gate_length        gate_us            ff_hot_low        1.828 us       at least 1.7 us     met
+gate_length        gate_us            ss_passives_fast  1.831 us       at least 1.7 us     met
+gate_length        gate_us            ff_passives_slow  2.219 us       at least 1.7 us     met
+gate_length        holdoff_ns         ss_cold           599 ns         none                no row
+gate_length        holdoff_ns         ff_hot_low        340 ns         none                no row
+gate_length        holdoff_ns         ss_passives_fast  456 ns         none                no row
+gate_length        holdoff_ns         ff_passives_slow  671 ns         none                no row
+channel_gain       gain_mv_pc         ss_cold           49.4 mV/pC     42.5 to 57.5 mV/pC  met
+channel_gain       gain_mv_pc         ff_hot_low        55.0 mV/pC     42.5 to 57.5 mV/pC  met
+channel_gain       gain_mv_pc         ss_passives_fast  55.0 mV/pC     42.5 to 57.5 mV/pC  met
+channel_gain       gain_mv_pc         ff_passives_slow  44.9 mV/pC     42.5 to 57.5 mV/pC  met
+channel_gain       early_strobe_mv    ss_cold           0.0153 mV      -2 to 2 mV          met
+channel_gain       early_strobe_mv    ff_hot_low        0.182 mV       -2 to 2 mV          met
+channel_gain       early_strobe_mv    ss_passives_fast  0.072 mV       -2 to 2 mV          met
+channel_gain       early_strobe_mv    ff_passives_slow  -0.0213 mV     -2 to 2 mV          met
+channel_gain       latency_spread_mv  ss_cold           -0.108 mV      -2 to 2 mV          met
+channel_gain       latency_spread_mv  ff_hot_low        -0.445 mV      -2 to 2 mV          met
+channel_gain       latency_spread_mv  ss_passives_fast  -0.207 mV      -2 to 2 mV          met
+channel_gain       latency_spread_mv  ff_passives_slow  -0.0934 mV     -2 to 2 mV          met
+channel_gain       after_large_mv     ss_cold           -0.00236 mV    -2 to 2 mV          met
+channel_gain       after_large_mv     ff_hot_low        -0.00824 mV    -2 to 2 mV          met
+channel_gain       after_large_mv     ss_passives_fast  -0.0106 mV     -2 to 2 mV          met
+channel_gain       after_large_mv     ff_passives_slow  0.0243 mV      -2 to 2 mV          met
+channel_gain       hit_settle_mv      ss_cold           0.0001 mV      at most 1 mV        met
+channel_gain       hit_settle_mv      ff_hot_low        0.0019 mV      at most 1 mV        met
+channel_gain       hit_settle_mv      ss_passives_fast  0.0021 mV      at most 1 mV        met
+channel_gain       hit_settle_mv      ff_passives_slow  0.00039 mV     at most 1 mV        met
 channel_gain       second_hit_flag    ss_cold           0              at most 0           met
 channel_gain       second_hit_flag    ff_hot_low        0              at most 0           met
 channel_gain       second_hit_flag    ss_passives_fast  0              at most 0           met
@@ -142,26 +154,21 @@ channel_gain       pedestal_served    ss_cold           1              at least 
 channel_gain       pedestal_served    ff_hot_low        1              at least 1          met
 channel_gain       pedestal_served    ss_passives_fast  1              at least 1          met
 channel_gain       pedestal_served    ff_passives_slow  1              at least 1          met
-channel_gain       after_large_mv     ss_cold           0.0253 mV      none                no row
-channel_gain       after_large_mv     ff_hot_low        0.0418 mV      none                no row
-channel_gain       after_large_mv     ss_passives_fast  -0.0638 mV     none                no row
-channel_gain       after_large_mv     ff_passives_slow  0.123 mV       none                no row
-channel_gain       late_strobe_mv     ss_cold           -0.0862 mV     none                no row
-channel_gain       late_strobe_mv     ff_hot_low        -0.262 mV      none                no row
-channel_gain       late_strobe_mv     ss_passives_fast  -0.222 mV      none                no row
-channel_gain       late_strobe_mv     ff_passives_slow  -0.111 mV      none                no row
-channel_gain       hit_settle_mv      ss_cold           < 0.001 mV     none                no row
-channel_gain       hit_settle_mv      ff_hot_low        < 0.001 mV     none                no row
-channel_gain       hit_settle_mv      ss_passives_fast  < 0.001 mV     none                no row
-channel_gain       hit_settle_mv      ff_passives_slow  < 0.001 mV     none                no row
+channel_gain       late_strobe_mv     ss_cold           -0.0923 mV     none                no row
+channel_gain       late_strobe_mv     ff_hot_low        -0.263 mV      none                no row
+channel_gain       late_strobe_mv     ss_passives_fast  -0.135 mV      none                no row
+channel_gain       late_strobe_mv     ff_passives_slow  -0.115 mV      none                no row
 =================  =================  ================  =============  ==================  ======
 
 We note the following from that run.
 
-- The gain follows the cap_cmim corner of Cf, from 45.0 mV/pC with wcs passives to 55.1 mV/pC with bcs
+- The gain follows the cap_cmim corner of Cf, from 44.9 mV/pC with wcs passives to 55.0 mV/pC with bcs
   passives, which leaves 2.4 mV/pC to either end of the row.
-- The gate is shortest with bcs passives, 1.803 us at ff_hot_low and 1.805 us at ss_passives_fast,
-  whatever the process. That leaves 0.10 us above the 1.7 us that a strobe at 1.5 us needs.
+- The gate is shortest with bcs passives, 1.828 us at ff_hot_low and 1.831 us at ss_passives_fast,
+  whatever the process. That leaves 0.13 us above the 1.7 us that a strobe at 1.5 us needs. The
+  hold-off is shortest at ff_hot_low, 340 ns, against 404 ns at fast_hot.
 - The nominal sample of comparator_offset fires with VTH 1.30 mV below VCM at ss_cold and 1.15 mV below
   at ss_passives_fast, so a pulse crosses the threshold at 5.7 mV below VCM there instead of 7 mV. The
-  offset row bounds only the sigma over mismatch at tt, and no row bounds this systematic part.
+  offset row bounds only the sigma over mismatch at tt, and no row bounds this systematic part. The
+  offset bench runs the schematic comparator, as the offset row does.
+- The hold-off benches and pileup were not run at the crossings.
