@@ -60,6 +60,42 @@ Event
   tt, 766 ns at slow_cold and 404 ns at fast_hot (gate_length, extracted core), so a following hit is
   either taken whole or not at all. The hold-off is made from the bias current and follows its spread.
 
+Pile-up and the hold-off's end
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A hit that comes soon after a gate is either not taken or held as a lone hit is. The pileup bench puts
+2 pC 50, 300 and 600 ns after the re-arm that ends an unstrobed 20 pC gate. The 50 and 300 ns hits fall
+inside the hold-off at every corner and are not taken, so their rows read 0 by construction. The 600 ns
+hit is taken at tt and fast_hot and falls inside the 766 ns hold-off at slow_cold.
+
+The hold-off benches (holdoff_2pc and holdoff_0p2pc) test its end itself. Each measures the hold-off in
+its own run, from the fall of RESET_N to the rise of the monostable's enable, and places a hit 10 ns and
+2 ns before that end, at it, and 5 ns and 100 ns after it. The figures below are from runs of these
+benches at each corner while designing (extracted core). A 2 pC hit 10 ns before the end is not taken,
+since it crosses the threshold about 3 ns after its onset. A 0.2 pC hit needs about 8 ns to reach the
+threshold, so every one of its cases is taken. Every taken case is held within 0.15 mV of a lone hit of
+its charge, and no case opened a gate without HIT or the reverse.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - tt
+     - slow_cold
+     - fast_hot
+   * - hold-off (ns)
+     - 570
+     - 766
+     - 404
+   * - 2 pC, -10 / -2 / 0 / +5 / +100 ns (mV)
+     - not taken / -0.06 / -0.06 / -0.08 / -0.08
+     - not taken / -0.03 / -0.04 / -0.05 / -0.06
+     - not taken / -0.13 / -0.14 / -0.15 / -0.12
+   * - 0.2 pC, -10 / -2 / 0 / +5 / +100 ns (mV)
+     - -0.04 / -0.05 / -0.06 / -0.07 / -0.07
+     - -0.02 / -0.03 / -0.04 / -0.05 / -0.06
+     - -0.10 / -0.12 / -0.13 / -0.13 / -0.10
+
 Pedestal
 ~~~~~~~~
 
@@ -613,9 +649,9 @@ Notes on the figures:
 - The channel benches simulate signoff's extraction of the drawn cells less one floating net for each
   rppd, which holds that resistor's body and its capacitance. The kit's rppd model carries that
   capacitance, and with the floating nets the benches ran three times slower. signoff/pending lists this.
-- The same benches at four crossings of the ranges (ss at 3.0 V and -20 C, ff at 3.0 V and 85 C, and
-  each process with the other end's passives) met every row on the schematic, before the core was drawn
-  and before the bridges came from the routed sequencer. doc/crossings.rst has the figures.
+- The blocks' shortest benches at four crossings of the ranges (ss at 3.0 V and -20 C, ff at 3.0 V and
+  85 C, and each process with the other end's passives) met every row on the extracted core
+  (``make crossings``). doc/crossings.rst has the figures.
 
 Droop
 ~~~~~
