@@ -155,6 +155,18 @@ Benches
   from the Icarus shim at the event's onset. Its clock was a B-source, which gives the solver no
   breakpoints, so the analog step crossed clock edges that Icarus had already passed. The clock is now
   two bursts of a pulse source with a pulse count, whose edges are breakpoints.
+- **Pulse vertices lost.** A driven deck held a lone 2 pC 0.3 mV high and 20 pC 3.1 mV high, with the
+  onset taken at 1.8 ns steps. ngspice moves a PWL current source to its next vertex only when a time
+  point lands on the last one, and the chain broke partway through some pulses. The driven benches play
+  each event through a PWL voltage source and a transconductance, and check that every onset was taken
+  at 0.25 ns. channel_gain checks that each of its pulses' onset vertices is a time point.
+- **A stop at a time passed by.** A driven deck's `stop when time = t` was passed where no time point
+  fell on t, the run went to its end and restarted on resume. The benches stop past a time instead.
+- **Collapsed step where a large gate closes.** With the default trtol the driven inl bench's time step
+  collapsed where the 20 pC gate closed at tt. The driven benches set trtol=1, as XSPICE sets it in the
+  benches with the sequencer. Their step also collapsed at SAMPLE's fall, where the control block had
+  altered a PWL level, once the sequencer's edges moved by 4 to 7 ps with the new routed design, so they
+  keep the previous edges for now (signoff/pending).
 - **Measured value named after a node.** A measured value called hit replaced the vector of v(HIT), and
   the later measurements of HIT failed. Measured values now take names that no saved node has.
 
