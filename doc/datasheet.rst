@@ -70,8 +70,8 @@ hit is taken at tt and fast_hot and falls inside the 766 ns hold-off at slow_col
 
 The hold-off benches (holdoff_2pc and holdoff_0p2pc) test its end itself. Each measures the hold-off in
 its own run, from the fall of RESET_N to the rise of the monostable's enable, and places a hit 10 ns and
-2 ns before that end, at it, and 5 ns and 100 ns after it. The figures below are from runs of these
-benches at each corner while designing (extracted core). A 2 pC hit 10 ns before the end is not taken,
+2 ns before that end, at it, and 5 ns and 100 ns after it. The figures below are from the clean-clone
+CI run (extracted core). A 2 pC hit 10 ns before the end is not taken,
 since it crosses the threshold about 3 ns after its onset. A 0.2 pC hit needs about 8 ns to reach the
 threshold, so every one of its cases is taken. Every taken case is held within 0.15 mV of a lone hit of
 its charge, and no case opened a gate without HIT or the reverse.
@@ -353,21 +353,26 @@ Icarus with the block figures as its parameters, and prints the model's gain aga
      - Model (mV/pC)
      - Difference
    * - tt
-     - 49.493
+     - 49.411
      - 49.431
-     - 0.12%
+     - 0.04%
    * - slow_cold
-     - 44.938
+     - 44.863
      - 44.867
-     - 0.16%
+     - 0.01%
    * - fast_hot
-     - 55.048
+     - 54.956
      - 54.981
-     - 0.12%
+     - 0.05%
+
+The transistors' gain moved by 0.06 to 0.09 mV/pC when the PMT pulse became a PWL that resolves each
+event's onset (doc/failures.rst). The model did not move, and the difference fell from 0.12 to 0.16%
+to 0.01 to 0.05%.
 
 The gain follows the cap_cmim corner of C_f (10% high at wcs), since the divider's ratio does not move
 with the rppd corner. The single-photoelectron LED fit calibrates it. The divider fault (R2 drawn 25%
-long) moves the model's gain at tt to 43.7 mV/pC, outside the row model_gain_tt.
+long) moves the model's gain at tt to 43.7 mV/pC, outside the row model_gain_tt, and the noise bench's
+charge gain at INT to 43.5 mV/pC, outside the row ac_gain_tt.
 
 Records
 ~~~~~~~
@@ -375,6 +380,8 @@ Records
 ``make records`` runs the model bench at the three corners, the inl bench at tt and the hold noise run,
 then runs the model over 100 charges from 0.2 to 20 pC and over 1 to 100 photoelectrons with the block
 figures of tt, and writes build/records/. doc/transfer.png and doc/timing.png are copies of its plots.
+The records below were made before the PMT pulse became a PWL and before the inl bench drove its logic
+from the bench, and were not made again. The inl bench at tt now holds 20 pC 1.4 mV lower than in them.
 
 .. image:: transfer.png
 
@@ -443,24 +450,24 @@ the RTL or the routed sequencer.
      - Netlist
    * - inl
      - at most 1 % FS
-     - 0.03205
-     - slow_cold
+     - 0.007946
+     - fast_hot
      - extracted core
    * - delay
      - at most 10 ns
-     - 4.846
+     - 4.845
      - slow_cold temp=85
      - extracted core
    * - walk
      - at most 6 ns
-     - 2.119
+     - 2.121
      - slow_cold temp=85
      - extracted core
    * - offset
      - at most 1.5 mV
-     - 0.6648
+     - 0.917
      - tt, sigma of 40 samples
-     - extracted core
+     - schematic comparator, extracted monostable
    * - noise
      - at most 0.02 pC rms
      - 0.00289
@@ -468,7 +475,7 @@ the RTL or the routed sequencer.
      - extracted core
    * - droop
      - at most 5 uV/us
-     - 0.01029
+     - 0.01068
      - fast_hot temp=85
      - extracted core
    * - power
@@ -478,8 +485,8 @@ the RTL or the routed sequencer.
      - extracted core
    * - inl_stretch (stretch)
      - at most 0.5 % FS
-     - 0.03205
-     - slow_cold
+     - 0.007946
+     - fast_hot
      - extracted core
    * - noise_stretch (stretch)
      - at most 0.01 pC rms
@@ -488,12 +495,12 @@ the RTL or the routed sequencer.
      - extracted core
    * - gain_tt
      - 47.5 to 52.5 mV/pC
-     - 49.49
+     - 49.41
      - tt
      - extracted core
    * - gain
      - 42.5 to 57.5 mV/pC
-     - 44.94
+     - 44.87
      - slow_cold
      - extracted core
    * - integrator_pm
@@ -518,8 +525,8 @@ the RTL or the routed sequencer.
      - schematic
    * - model_gain
      - at most 1 %
-     - 0.157
-     - slow_cold
+     - 0.0465
+     - fast_hot
      - model, from block runs with the extracted core
    * - sequencer_bench
      - at most 0
@@ -533,12 +540,12 @@ the RTL or the routed sequencer.
      - RTL
    * - flow_slack_slow
      - at least 0 ns
-     - 0.2695
+     - 0.2703
      - tt
      - routed sequencer
    * - flow_slack_fast
      - at least 0 ns
-     - 0.1143
+     - 0.1147
      - tt
      - routed sequencer
    * - flow_violations
@@ -553,12 +560,22 @@ the RTL or the routed sequencer.
      - extracted core
    * - early_strobe
      - -2 to 2 mV
-     - -0.3475
-     - slow_cold
+     - 0.1908
+     - fast_hot
      - extracted core
    * - strobe_latency
      - -2 to 2 mV
-     - -0.4472
+     - -0.4629
+     - fast_hot
+     - extracted core
+   * - after_large
+     - -2 to 2 mV
+     - 0.02706
+     - slow_cold
+     - extracted core
+   * - hit_settle
+     - at most 1 mV
+     - 0.0003965
      - fast_hot
      - extracted core
    * - gate_length
@@ -598,7 +615,7 @@ the RTL or the routed sequencer.
      - extracted core
    * - pileup_600ns
      - -2 to 2 mV
-     - -0.021
+     - -0.067
      - fast_hot
      - extracted core
    * - pileup_partial
@@ -606,10 +623,70 @@ the RTL or the routed sequencer.
      - 0
      - tt
      - extracted core
+   * - holdoff_2pc_minus10ns
+     - -2 to 2 mV
+     - 0
+     - tt
+     - extracted core
+   * - holdoff_2pc_minus2ns
+     - -2 to 2 mV
+     - -0.132
+     - fast_hot
+     - extracted core
+   * - holdoff_2pc_0ns
+     - -2 to 2 mV
+     - -0.135
+     - fast_hot
+     - extracted core
+   * - holdoff_2pc_plus5ns
+     - -2 to 2 mV
+     - -0.148
+     - fast_hot
+     - extracted core
+   * - holdoff_2pc_plus100ns
+     - -2 to 2 mV
+     - -0.115
+     - fast_hot
+     - extracted core
+   * - holdoff_2pc_partial
+     - at most 0
+     - 0
+     - tt
+     - extracted core
+   * - holdoff_0p2pc_minus10ns
+     - -2 to 2 mV
+     - -0.1
+     - fast_hot
+     - extracted core
+   * - holdoff_0p2pc_minus2ns
+     - -2 to 2 mV
+     - -0.116
+     - fast_hot
+     - extracted core
+   * - holdoff_0p2pc_0ns
+     - -2 to 2 mV
+     - -0.127
+     - fast_hot
+     - extracted core
+   * - holdoff_0p2pc_plus5ns
+     - -2 to 2 mV
+     - -0.133
+     - fast_hot
+     - extracted core
+   * - holdoff_0p2pc_plus100ns
+     - -2 to 2 mV
+     - -0.103
+     - fast_hot
+     - extracted core
+   * - holdoff_0p2pc_partial
+     - at most 0
+     - 0
+     - tt
+     - extracted core
    * - powerup_held
      - -2 to 2 mV
-     - -1.153
-     - tt
+     - -0.009
+     - slow_cold
      - extracted core
    * - powerup_hit
      - at least 1
@@ -621,9 +698,14 @@ the RTL or the routed sequencer.
      - 49.43
      - tt
      - model, from block runs with the extracted core
+   * - ac_gain_tt
+     - 47.5 to 52.5 mV/pC
+     - 49.15
+     - tt
+     - extracted core
    * - core_delay
      - at most 10 ns
-     - 4.866
+     - 4.864
      - slow_cold temp=85
      - extracted core alone
 
@@ -742,6 +824,118 @@ build/layout/layout.png, and doc/layout.png is a copy of it.
 The drawn core takes 12864 um2 (comparator and monostable), beside the sequencer's 20621 um2 die from
 the flow.
 
+Benches
+-------
+
+Each bench is a plain ngspice deck that signoff runs at each corner. The benches whose rows judge the
+logic with the analog keep the sequencer's RTL under d_cosim, with the bridges from the routed design:
+channel_gain, powerup, hold_droop and the model's channel run. The others drive KEEP, SAMPLE, ARM and
+READ_TRIG from bench sources through the board's logic driver, with no clock and no XSPICE device in the
+run: inl, power, pileup, holdoff_2pc, holdoff_0p2pc, timing, noise and comparator_offset.
+
+- **Sequence from the RTL.** benches/core_bench.spice places each edge where rtl/sequencer.sv and its
+  bridges place it. A strobe is taken at the third clock edge after it if the synchronised gate is
+  high, SAMPLE falls 8 cycles later, KEEP 2 cycles after SAMPLE, and ARM falls at the fourth edge after
+  the gate. The control block pauses the run where each gate opens and closes and sets the edges then.
+  A lone 2 pC event strobed at 1.0 us holds 1.297148 V in pileup and 1.297147 V in holdoff_2pc, against
+  1.297148 V in channel_gain with the RTL, at tt.
+- **PMT pulse.** The pulse is a PWL with a vertex every 0.25 ns over its first 23 ns
+  (benches/pmt_pulse.spice, generated by benches/pmt_pulse.py), so that the event's onset, where the gate
+  opens and the charge lost before it is decided, is taken in fine steps. As a B-source it had let the
+  held value of 20 pC move by 1.4 mV with the time step, and the gain by 0.07 mV/pC.
+- **Clock.** The clock's driver has 50 Ohm and no pad capacitor, since the pad's 50 ps tail after every
+  edge held the step near a picosecond for three quarters of a channel run's time points. channel_gain
+  also sets xtrtol=7.
+- **Step caps.** timing and core_timing cap the step at 0.5 ns and gate_length at 4 ns, which moved the
+  delay by less than 0.005 ns and the gate by 0.1 ns.
+
+The table gives each bench's time per run at each corner before and after these changes, in seconds,
+and the figures that sum them. Before is ``signoff run -j 2 --only spec`` on the previous commit on
+this machine (and core_timing from signoff/core.toml). After is the clean-clone CI run below, where
+signoff runs eight at a time on eight cores beside signoff/core.toml, so a run's time there is above its
+CPU time. Alone at tt, inl took 111 s of CPU and channel_gain 157 s. Times are from each run's files.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Simulated
+     - Before, tt / slow_cold / fast_hot
+     - After, tt / slow_cold / fast_hot
+   * - inl
+     - 26.1 us
+     - 434 / 734 / 443
+     - 134 / 232 / 129
+   * - channel_gain
+     - 24.3 us
+     - 402 / 700 / 439
+     - 198 / 327 / 202
+   * - pileup
+     - about 17 us
+     - 402 / 683 / 422
+     - 94 / 126 / 86
+   * - holdoff_2pc (new)
+     - about 31 us
+     -
+     - 145 / 235 / 138
+   * - holdoff_0p2pc (new)
+     - about 32 us
+     -
+     - 155 / 235 / 135
+   * - powerup
+     - 38.1 us
+     - 375 / 636 / 405
+     - 132 / 222 / 127
+   * - hold_droop, at 85 C
+     - 226 us
+     - 199 / 190 / 203
+     - 164 / 169 / 164
+   * - power
+     - 5 us, then 2 us
+     - 74
+     - 6
+   * - timing, three temperatures
+     - 5 x 150 ns each
+     - 158 / 173 / 149
+     - 120 / 118 / 80
+   * - core_timing, three temperatures
+     - 2 x 150 ns each
+     - 63 / 57 / 53
+     - about 26 at tt alone
+   * - model
+     - blocks and 7.1 us
+     - 131 / 200 / 126
+     - 122 / 165 / 104
+   * - comparator_offset, 40 samples at tt
+     - 6 us or less
+     - 266
+     - 226
+   * - gate_length, 40 samples at fast_hot and nominal
+     - 4 us
+     - 5 / 6 / 222
+     - 3 / 4 / 160
+   * - integrator_ramp, 40 samples at tt and nominal
+     - 3.6 us
+     - 43 / 1 / 1
+     - 47 / 1 / 1
+   * - other block benches, sequencer bench and flow
+     -
+     - 114 in all
+     - 183 in all
+   * - all runs of signoff/apugate.toml's rows
+     -
+     - 8337 (139 minutes)
+     - 4890 (82 minutes)
+
+Over inl, channel_gain, pileup, power and powerup at the three corners, a simulated microsecond of the
+channel took 19.1 s before and 6.4 s after (3.0 times less), or 6.0 s with the hold-off benches
+included. Per simulated microsecond the driven benches gain 3.3 (inl) to 4.9 times (pileup and power),
+and the two benches that keep the RTL 2.1 times (channel_gain) and 2.9 times (powerup).
+hold_droop now runs the clock until ARM has fallen, 9.5 us of its 226 us against 6 us before. The
+clean-clone CI (``bash .ci/run`` with an empty HOME and a read-only copy of the specification beside it)
+took 16 min 0 s of wall time and 87.5 CPU-minutes on eight cores, and ended SIGNOFF PASS on both
+configurations.
+
 Runs
 ----
 
@@ -767,5 +961,15 @@ Open items
 ----------
 
 signoff/pending lists what stays open, with its reason. No row of the specification is unmet. The
-items are the floating rppd bodies of signoff's extraction (a limit of the tool) and the sequencer's
-timing on one extraction at both corners without a KLayout DRC run.
+items are these:
+
+- the floating rppd bodies of signoff's extraction, a limit of the tool;
+- the sequencer's timing on one extraction at both corners, without a KLayout DRC run;
+- the driven benches' sequencer edges, which are those of the routed design before CLEAR acted on its
+  edge, 4 to 7 ps off the present ones, because with the present ones their time step collapsed at
+  SAMPLE's fall;
+- the PMT pulse's vertices, which ngspice can drop from a PWL current source, checked by channel_gain
+  and the driven benches but not by powerup, hold_droop, timing, core_timing and the model's channel run;
+- the clock bridge's X band, through which Icarus sees a second rising edge where a time point falls
+  inside it, once per event in the benches with the RTL, which moves ARM's rise by one cycle and no
+  held value.

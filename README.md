@@ -25,33 +25,38 @@ charge lost before the gate opens stays small and proportional to the pulse.
 Every figure below is the worst over the corners tt, slow_cold and fast_hot, from
 `signoff run signoff/apugate.toml` in CI on a clean clone. The comparator and the monostable are drawn,
 and every channel bench simulates them as extracted (wiring capacitance, from Magic), with the other
-blocks as schematics. The offset is the sigma over 40 fixed-seed mismatch samples at tt.
+blocks as schematics. The offset is the sigma over 40 fixed-seed mismatch samples at tt, on the
+comparator's schematic as the specification asks.
 
 | row | limit | worst | where | netlist |
 |---|---|---|---|---|
-| INL, 0.2 to 20 pC | at most 1% FS | 0.0321% FS | slow_cold | extracted core |
+| INL, 0.2 to 20 pC | at most 1% FS | 0.0079% FS | fast_hot | extracted core |
 | delay, threshold crossing to gate open, 1 pe | at most 10 ns | 4.85 ns | slow_cold at 85 C | extracted core |
 | walk, 1 to 100 pe | at most 6 ns | 2.12 ns | slow_cold at 85 C | extracted core |
-| threshold offset sigma on IN | at most 1.5 mV | 0.66 mV | tt, 40 samples | extracted core |
+| threshold offset sigma on IN | at most 1.5 mV | 0.92 mV | tt, 40 samples | schematic comparator |
 | input-referred noise, .noise estimate | at most 0.02 pC rms | 0.0029 pC rms | fast_hot | extracted core |
-| hold droop over 100 us at 85 C | at most 5 uV/us | 0.0103 uV/us | fast_hot at 85 C | extracted core |
+| hold droop over 100 us at 85 C | at most 5 uV/us | 0.0107 uV/us | fast_hot at 85 C | extracted core |
 | quiescent power | at most 15 mW | 5.47 mW | tt | extracted core |
-| gain at typical, 2 to 10 pC | 47.5 to 52.5 mV/pC | 49.49 mV/pC | tt | extracted core |
-| gain at every corner | 42.5 to 57.5 mV/pC | 44.94 to 55.05 mV/pC | slow_cold, fast_hot | extracted core |
+| gain at typical, 2 to 10 pC | 47.5 to 52.5 mV/pC | 49.41 mV/pC | tt | extracted core |
+| gain at every corner | 42.5 to 57.5 mV/pC | 44.86 to 54.96 mV/pC | slow_cold, fast_hot | extracted core |
 | integrator phase margin | at least 60 deg | 84.5 deg | fast_hot | schematic |
 | hold buffer phase margin into 15 pF | at least 60 deg | 73.7 deg | fast_hot | schematic |
 | monostable regulator phase margin | at least 60 deg | 71.6 deg | fast_hot | schematic |
 | bias start-up | at most 20 us | 0.81 us | slow_cold | schematic |
-| core delay, drawn core alone (signoff/core.toml) | at most 10 ns | 4.87 ns | slow_cold at 85 C | extracted core |
-| model's charge gain against the transistors | at most 1% | 0.16% | slow_cold | model |
+| core delay, drawn core alone (signoff/core.toml) | at most 10 ns | 4.86 ns | slow_cold at 85 C | extracted core |
+| model's charge gain against the transistors | at most 1% | 0.05% | fast_hot | model |
 | sequencer bench failures | 0 | 0 | | model and RTL |
 | outputs unknown after reset | 0 | 0 | | RTL |
-| worst slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.270 ns and 0.114 ns | | routed sequencer |
+| worst slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.270 ns and 0.115 ns | | routed sequencer |
 | routing and antenna violations | 0 | 0 | | routed sequencer |
 
-The project's own rows (strobe latency, gate length, integrator ramp, pile-up after a large event,
-power-up from zero supplies, the sequencer's second hit and pedestal, and the model's gain at typical)
-are met at every corner too, and are listed with their figures in doc/datasheet.rst.
+The same 40 seeds on the extracted comparator give 0.71 mV, because the extraction lists each finger of
+the input pair as a device and the kit draws mismatch once per device without scaling by area.
+
+The project's own rows (strobe latency, gate length, integrator ramp, the result after a large event,
+OUT settled when HIT rises, pile-up after a large event, hits at the end of the monostable's hold-off,
+power-up from zero supplies, the sequencer's second hit and pedestal, and the model's and the .ac gain
+at typical) are met at every corner too, and are listed with their figures in doc/datasheet.rst.
 
 The drawn core is signed off alone by `signoff run signoff/core.toml`: zero DRC errors in the kit's deck,
 an LVS match, and the delay from threshold crossing to gate open of the extracted comparator and
@@ -63,10 +68,14 @@ monostable.
 | monostable | 73.3 x 138.4 um | 10141 um2 | layout/monostable.tcl |
 
 The timed real-number model (model/apugate_channel.sv) takes its parameters from block runs at each
-corner and agrees with the transistors' charge gain within 0.16%. The sequencer is routed by the
+corner and agrees with the transistors' charge gain within 0.05%. The sequencer is routed by the
 kit's stock OpenROAD flow with no violation and positive slack at both corners, and the channel's
 bridges to it take their delays and edges from the routed design. The open items, none of them a
 missed row, are listed in signoff/pending, which CI prints after the sign-off runs.
+
+The clean-clone CI took 16 minutes of wall time and 87.5 CPU-minutes on eight cores. The benches whose
+rows do not judge the logic drive the logic nets from bench sources with the sequencer's timing, and
+the others keep the RTL under d_cosim (doc/datasheet.rst, Benches).
 
 ## Building and testing
 
@@ -78,7 +87,8 @@ make records    # the model's transfer curve and walk, and the datasheet's plots
 make edges      # the sequencer through the flow, and spice/sequencer_edges.spice from its result
 ```
 
-`make` prints the held values of the three events and writes build/demo/waveforms.png. `make layout`
+`make` prints the held values of the three events, simulated with the extracted comparator and
+monostable, and writes build/demo/waveforms.png. `make layout`
 runs each cell's Magic script and writes build/layout/CELL.gds, with the EXTBlock layer that Magic leaves
 off rppd added by layout/add_extblock.py, and build/layout/layout.png (doc/layout.png is a copy).
 
@@ -88,6 +98,10 @@ OpenROAD-flow-scripts under FLOW_HOME, and the IHP SG13G2 kit under PDK_ROOT. `s
 figure against the specification, and `signoff run signoff/core.toml` judges the drawn core. Its last line
 is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is listed in signoff/pending, which CI prints.
+
+The tests and the benches' scripts need pytest and matplotlib. .ci/run installs them into a virtual
+environment under build/venv and puts it first on PATH, so it also runs where Debian's python3, which
+refuses a system-wide pip install, comes first.
 
 ## Layout of the project
 
