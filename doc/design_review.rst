@@ -179,7 +179,8 @@ clone. None of these cases made a locked row fail, but each made a row or a clai
        input pair as a device, and the kit's mismatch model draws W and L once per device, so the
        same 40 seeds gave 0.66 mV extracted against 0.97 mV on the schematic.
      - comparator_offset simulates the schematic comparator, under the name comparator_schematic
-       that make writes. The datasheet gives both figures with the kit's cause.
+       that make writes. The datasheet gives both figures with the kit's cause, 0.92 mV on the
+       schematic and 0.71 mV extracted with this bench.
      - comparator_offset over 40 fixed seeds at tt (row offset).
    * - 15
      - The second hit after an unstrobed gate started at a fixed time, which fell inside the gate at
@@ -192,7 +193,8 @@ clone. None of these cases made a locked row fail, but each made a row or a clai
        hold-off at every corner, so their rows read 0 by construction.
      - Hits of 2 pC and 0.2 pC at the measured end of the hold-off less 10 and 2 ns, at it, and 5 and
        100 ns after it, each either not taken or held within 2 mV of a lone event.
-     - holdoff at every corner (rows holdoff_*), beside pileup (rows pileup_*).
+     - holdoff_2pc and holdoff_0p2pc at every corner (rows holdoff_*), beside pileup (rows
+       pileup_*).
    * - 17
      - after_large_mv and hit_settle_mv were printed but judged by no row.
      - Rows of our own on both at every corner.
