@@ -834,7 +834,8 @@ READ_TRIG from bench sources through the board's logic driver, with no clock and
 run: inl, power, pileup, holdoff_2pc, holdoff_0p2pc, timing, noise and comparator_offset.
 
 - **Sequence from the RTL.** benches/core_bench.spice places each edge where rtl/sequencer.sv and its
-  bridges place it. A strobe is taken at the third clock edge after it if the synchronised gate is
+  bridges place it, with the bridges of the routed design before CLEAR acted on its edge, 4 to 7 ps off
+  the present ones (signoff/pending). A strobe is taken at the third clock edge after it if the synchronised gate is
   high, SAMPLE falls 8 cycles later, KEEP 2 cycles after SAMPLE, and ARM falls at the fourth edge after
   the gate. The control block pauses the run where each gate opens and closes and sets the edges then.
   A lone 2 pC event strobed at 1.0 us holds 1.297148 V in pileup and 1.297147 V in holdoff_2pc, against
