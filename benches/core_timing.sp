@@ -46,6 +46,7 @@ cin IN 0 30f
 
 .save v(IN) v(VTH) v(GATE)
 .control
+set onset_pulses = ( xevent )
 let delays = vector(2)
 let index = 0
 foreach count 1 100
@@ -53,6 +54,7 @@ foreach count 1 100
   reset
   * The pulse's vertices, 0.25 ns apart, set the step over the onset, where the delay is measured.
   tran 0.5n 150n
+  source $ROOT/benches/onset_check.spice
   let crossing = -1
   let opening = -1
   meas tran crossing when v(IN)=v(VTH) fall=1

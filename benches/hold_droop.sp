@@ -23,6 +23,10 @@ vread read_source 0 0
 .control
 tran 10n 226u
 
+* ONSETS
+set onset_pulses = ( xhigh xlow )
+source $ROOT/benches/onset_check.spice
+
 * STATE OF USE
 * Each hold is measured with the integrator re-armed (RESET_N low) and the event flagged (HIT high).
 let starts = vector(2)

@@ -31,17 +31,20 @@ def subcircuit():
         "* One PMT event: a linear 3 ns rise and a 15 ns exponential fall carrying CHARGE, drawn out of the anode.",
         "* The pulse is a PWL with a vertex every 0.25 ns over its first 23 ns, so that a bench takes time points",
         "* at the event's onset, where the gate opens and the charge lost before it is decided. With the same",
-        "* pulse as a B-source the held value of 20 pC moved by 1.4 mV with the step. ngspice moves a PWL current",
-        "* source to its next vertex only when a time point lands on the last one, so a bench that relies on the",
-        "* vertices checks that each was taken. The peak is scaled so that the PWL carries CHARGE exactly.",
+        "* pulse as a B-source the held value of 20 pC moved by 1.4 mV with the step. The PWL is a voltage, one",
+        "* volt for each ampere, driving a transconductance. ngspice moves a PWL current source to its next vertex",
+        "* only when a time point lands on the last one, and such a pulse lost its vertices partway through, while",
+        "* a PWL voltage source finds its next vertex from any time point past the last. The peak is scaled so",
+        "* that the PWL carries CHARGE exactly.",
         ".subckt pmt_pulse ANODE params: charge=0.2p start=100n",
         f".param peak={{charge/{area(points):.9e}}}",
-        "ipulse ANODE 0 pwl(0 0 {start} 0",
+        "vshape shape 0 pwl(0 0 {start} 0",
     ]
     pairs = [f"{{start+{t * 1e9:.2f}n}} {{{value:.7f}*peak}}" for t, value in points[1:]]
     pairs.append(f"{{start+{(points[-1][0] + COARSE_STEP) * 1e9:.2f}n}} 0)")
     for k in range(0, len(pairs), 6):
         lines.append("+ " + " ".join(pairs[k:k + 6]))
+    lines.append("gpulse ANODE 0 shape 0 1")
     lines.append(".ends pmt_pulse")
     return "\n".join(lines) + "\n"
 

@@ -54,6 +54,10 @@ vread read_source 0 0
 .control
 tran 2n 38.1u
 
+* ONSETS
+set onset_pulses = ( xfirst xsecond )
+source $ROOT/benches/onset_check.spice
+
 * HELD VALUES
 let early_gate = -1
 let keep_peak = -1

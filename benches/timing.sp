@@ -5,22 +5,27 @@ Apugate delay from threshold crossing to gate open, and its walk from 1 to 100 p
 
 vvth vth_board 0 {1.2 - threshold}
 xevent anode pmt_pulse charge={photoelectrons*0.2p} start=20n
-vkeep keep_source 0 0
-* The hold tracks, so that the operating point finds a defined hold node. Holding, its DC level would
-* rest on switch leakage alone, and some mismatch samples then gave no operating point.
-vsample sample_source 0 {vddd}
-varm arm_source 0 0
-vread read_source 0 0
 
 .save v(IN) v(VTH) v(xcore.gate)
 .control
+let level_wave = 0 * vector(4)
+let level_wave[1] = logic_high
+let level_wave[2] = 1
+let level_wave[3] = logic_high
+set onset_pulses = ( xevent )
 let delays = vector(5)
 let index = 0
 foreach count 1 3 10 30 100
   alterparam photoelectrons = $count
   reset
+  * SAMPLE HIGH
+  * The hold tracks, so that the operating point finds a defined hold node. Holding, its DC level would
+  * rest on switch leakage alone, and the operating point at -20 C failed. KEEP and ARM stay low on their
+  * scheduled levels. reset rebuilds the circuit and drops an alter, so SAMPLE is set after each.
+  alter @i.xsample.ilevel[pwl] = level_wave
   * The pulse's vertices, 0.25 ns apart, set the step over the onset, where the delay is measured.
   tran 0.5n 150n
+  source $ROOT/benches/onset_check.spice
   let crossing = -1
   let opening = -1
   meas tran crossing when v(IN)=v(VTH) fall=1

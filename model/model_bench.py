@@ -95,17 +95,21 @@ def check_run(done, log, what):
     return text
 
 
+def rooted(text, folder):
+    """TEXT with the project's root, as d_cosim and the sourced onset check name it, set to FOLDER."""
+    return text.replace("$ROOT", str(folder))
+
+
 def channel_deck(folder):
     """The channel run's deck and the files it includes, in FOLDER, with the corner's header and cells."""
     benches = folder / "benches"
     (folder / "spice").mkdir(parents=True, exist_ok=True)
     (folder / "build" / "rtl").mkdir(parents=True, exist_ok=True)
     benches.mkdir(exist_ok=True)
-    for name in ["board.spice", "pmt_pulse.spice", "channel_bench.spice"]:
+    for name in ["board.spice", "pmt_pulse.spice", "channel_bench.spice", "onset_check.spice"]:
         shutil.copy(ROOT / "benches" / name, benches / name)
-    channel = (ROOT / "spice" / "channel.spice").read_text().replace("$ROOT", str(folder))
-    (folder / "spice" / "channel.spice").write_text(channel)
-    shutil.copy(ROOT / "spice" / "sequencer_edges.spice", folder / "spice" / "sequencer_edges.spice")
+    for name in ["channel.spice", "sequencer_edges.spice"]:
+        (folder / "spice" / name).write_text(rooted((ROOT / "spice" / name).read_text(), folder))
     subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(folder / "build" / "rtl" / "sequencer.vvp"),
                     str(ROOT / "rtl" / "sequencer_cosim.sv"), str(ROOT / "rtl" / "sequencer.sv")], check=True)
 
@@ -113,7 +117,7 @@ def channel_deck(folder):
     init += [f"osdi {OSDI / model}.osdi" for model in ["psp103", "psp103_nqs", "r3_cmc", "mosvar"]]
     (benches / ".spiceinit").write_text("\n".join(init) + "\n")
 
-    lines = (ROOT / "model" / "channel_run.sp").read_text().splitlines()
+    lines = rooted((ROOT / "model" / "channel_run.sp").read_text(), folder).splitlines()
     header = [lines[0], f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
     (benches / "channel_run.sp").write_text("\n".join(header + lines[1:]) + "\n")
     return benches

@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -76,3 +77,29 @@ def test_missing_parameter_fails(tmp_path):
 def test_missing_parameter_file_fails(tmp_path):
     with pytest.raises(BenchError, match="missing"):
         read_parameters(tmp_path / "parameters.txt")
+
+
+# CHANNEL RUN
+def test_onset_error_fails_the_channel_run(tmp_path):
+    log = tmp_path / "channel_run.log"
+    log.write_text(NGSPICE_LOG + "Error: 4 of the 93 onset vertices of xlarge were not time points\n")
+    with pytest.raises(BenchError, match="printed an error"):
+        model_bench.check_run(subprocess.CompletedProcess([], 0), log, "the channel run")
+    log.write_text(NGSPICE_LOG)
+    assert model_bench.check_run(subprocess.CompletedProcess([], 0), log, "the channel run") == NGSPICE_LOG
+    with pytest.raises(BenchError, match="exited 1"):
+        model_bench.check_run(subprocess.CompletedProcess([], 1), log, "the channel run")
+
+
+def test_channel_deck_sources_its_own_onset_check(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    benches = model_bench.channel_deck(tmp_path)
+    deck = (benches / "channel_run.sp").read_text()
+    assert f"source {tmp_path}/benches/onset_check.spice\n" in deck
+    assert "set onset_pulses = ( xfirst xlarge )\n" in deck
+    assert (benches / "onset_check.spice").read_text().startswith("*ng_script\n")
+    edges = (tmp_path / "spice" / "sequencer_edges.spice").read_text()
+    assert f'sim_args=["{tmp_path}/build/rtl/sequencer.vvp"]' in edges
+    for path in tmp_path.rglob("*.sp*"):
+        assert "$ROOT" not in path.read_text(), path
