@@ -42,9 +42,10 @@ $(BUILD)/rtl/sequencer.vvp: rtl/sequencer_cosim.sv rtl/sequencer.sv
 	iverilog -g2012 -Wall -o $@ $^
 
 # FLOW
-# The sequencer through the stock OpenROAD flow in build/flow, and the channel's bridges from its result.
-# spice/sequencer_edges.spice is committed, so the channel benches do not wait for the flow. edges.py
-# runs the flow itself, so edges does not depend on flow.
+# The sequencer through the stock OpenROAD flow in build/flow, and from its result in one run both the
+# channel's bridges (spice/sequencer_edges.spice) and the driven benches' edges (spice/sequencer_timing.spice).
+# Both are committed, so the channel benches do not wait for the flow. edges.py runs the flow itself, so
+# edges does not depend on flow.
 .PHONY: flow edges
 flow:
 	flow/run.sh
@@ -83,8 +84,7 @@ demo: $(DEMO)/waveforms.png
 
 $(DEMO)/waveforms.png: $(DEMO_NETLISTS) $(BUILD)/rtl/sequencer.vvp spice/channel.spice spice/sequencer_edges.spice benches/demo.sp benches/board.spice benches/pmt_pulse.spice benches/channel_bench.spice benches/plot_waveforms.py
 	@mkdir -p $(DEMO)/benches $(DEMO)/spice
-	sed 's|\$$ROOT|$(CURDIR)|g' spice/channel.spice > $(DEMO)/spice/channel.spice
-	cp spice/sequencer_edges.spice $(DEMO)/spice/
+	for file in channel.spice sequencer_edges.spice; do sed 's|\$$ROOT|$(CURDIR)|g' spice/$$file > $(DEMO)/spice/$$file; done
 	cp benches/board.spice benches/pmt_pulse.spice benches/channel_bench.spice $(DEMO)/benches/
 	printf 'set num_threads=1\nset ng_nomodcheck\n' > $(DEMO)/benches/.spiceinit
 	for model in psp103 psp103_nqs r3_cmc mosvar; do echo "osdi $(OSDI)/$$model.osdi" >> $(DEMO)/benches/.spiceinit; done
@@ -144,10 +144,10 @@ crossings: $(NETLISTS) $(EXTRACTED) $(BUILD)/rtl/sequencer.vvp
 
 # RECORDS
 # Records too long for CI come from the model, with the block figures of the model bench at each corner,
-# and the transistor points from the inl bench at tt. The hold's noise for the datasheet's total comes
-# from benches/records.toml. The sign-off runs go four at a time. Each run is judged against every row of
-# its configuration at that corner, and the tt-only model row misses at the other corners, so a run is
-# taken when it printed its figures.
+# and the transistor points from the inl bench at tt. The hold's noise for the datasheet's total and the
+# inl bench at half its step come from benches/records.toml. The sign-off runs go four at a time. Each
+# run is judged against every row of its configuration at that corner, and the tt-only model row misses
+# at the other corners, so a run is taken when it printed its figures.
 RECORDS := $(BUILD)/records
 RECORD_CORNERS := tt slow_cold fast_hot
 MODEL_SOURCES := model/apugate_channel.sv model/channel_tb.sv model/model_bench.py model/characterise.py model/channel_run.sp rtl/sequencer.sv
@@ -158,11 +158,12 @@ records: $(RECORDS)/transfer.png $(RECORDS)/timing.png $(RECORDS)/walk.txt
 $(RECORDS)/runs.done: $(NETLISTS) $(EXTRACTED) $(BUILD)/rtl/sequencer.vvp $(MODEL_SOURCES) benches/inl.sp benches/hold_noise.sp benches/records.toml
 	@rm -rf $(RECORDS); mkdir -p $(RECORDS)
 	{ for corner in $(RECORD_CORNERS); do echo signoff/apugate.toml model $$corner; done; \
-	  echo signoff/apugate.toml inl tt; echo benches/records.toml hold_noise tt; } | \
+	  echo signoff/apugate.toml inl tt; echo benches/records.toml hold_noise tt; \
+	  for corner in tt slow_cold; do echo benches/records.toml inl_fine $$corner; done; } | \
 	  xargs -P 4 -L 1 sh -c 'signoff sim -j 1 $$0 $$1 --corner $$2 --out $(RECORDS)/$$1_$$2 > $(RECORDS)/$$1_$$2.log 2>&1; \
 	    grep -q -E "^$$1 $$2: [a-z_0-9]+=" $(RECORDS)/$$1_$$2.log || \
 	    { echo "Error: $$1 at $$2 gave no figures; see $(RECORDS)/$$1_$$2.log"; exit 255; }'
-	@grep -h -E '^(model|inl|hold_noise) [a-z_]+: [a-z_0-9]+=' $(RECORDS)/*.log
+	@grep -h -E '^(model|inl|inl_fine|hold_noise) [a-z_]+: [a-z_0-9]+=' $(RECORDS)/*.log
 	touch $@
 
 $(RECORDS)/transfer.txt $(RECORDS)/walk.txt: $(RECORDS)/%.txt: $(RECORDS)/runs.done

@@ -40,7 +40,8 @@ xcore IN VTH VCM RMONO OUT gate_n keep sample arm read_trig VDD VDDD VSS channel
 
 * SEQUENCER
 * The RTL runs in Icarus under d_cosim. The bridges stand for the routed sequencer's clock tree, input
-* buffers and output buffers, with the delays and edges that flow/edges.py takes from it.
+* buffers and output buffers, with the delays and edges that flow/edges.py takes from it. That file also
+* holds d_cosim's model, whose delay the driven benches' timing shares.
 .include sequencer_edges.spice
 asequencer_in_clk [CLK] [d_clk] sequencer_input_clk
 asequencer_in_rst_n [RST_N] [d_rst_n] sequencer_input_rst_n
@@ -63,9 +64,3 @@ asequencer_out_sample [d_sample] [sample] sequencer_output_sample
 asequencer_out_keep [d_keep] [keep] sequencer_output_keep
 
 .ends channel
-
-* The vector ports of d_cosim list the most significant bit first. d_cosim adds its delay to every
-* output, 1 ns unless given. We give 300 ps, so the outputs switch that much later than in the routed
-* design. With 1 ps the analog solver's rejected steps reached Icarus after it had moved on, and the shim
-* printed time reversal errors at every gate edge.
-.model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=3e-10
