@@ -1,7 +1,8 @@
 Apugate channel gain with self-gating, strobe coincidence and hold into 15 pF
 .param vdd=3.3 vddd=1.2 threshold=7m
-.csparam half_vdd={vdd/2} vddd_level={vddd}
+.csparam half_vdd={vdd/2} half_vddd={vddd/2} vddd_level={vddd}
 .include channel_bench.spice
+.include ../spice/sequencer_timing.spice
 
 * EVENTS
 * After the first track of the hold, one event every 3.5 us: a first 2 pC, then 10 pC, 2 pC after it,
@@ -16,8 +17,20 @@ xafter anode pmt_pulse charge=2p start=8.6u
 xlate anode pmt_pulse charge=2p start=12.1u
 xearly anode pmt_pulse charge=2p start=15.6u
 xunstrobed anode pmt_pulse charge=10p start=19.1u
-* The second hit and its strobe start past the run's end and are moved once the gate's fall is known.
-xsecond anode pmt_pulse charge=2p start=100u
+* The second hit and its strobe are placed once the gate's fall is known. xshape starts past the run's
+* end and gives the hit its vertices.
+xshape anode pmt_pulse charge=2p start=100u
+xsecond anode placed_pulse
+
+* PLACED PULSE
+* A PWL voltage source asks for a time point at its next vertex only once the run has passed the one it
+* last asked for, so a PWL that alter moves keeps its vertices only where the source has asked for a
+* point before the first of them. Until it is placed, this one repeats from 5 ns and asks for a point at
+* each corner of the clock, where the clock has its points anyway.
+.subckt placed_pulse ANODE
+vshape shape 0 pwl(0 0 5n 0 6n 0 17.5n 0 18.5n 0 30n 0) r=5n
+gpulse ANODE 0 shape 0 1
+.ends placed_pulse
 
 vclk clk_source 0 pulse(0 {vddd} 5n 1n 1n 11.5n 25n)
 vstrobe strobe_source strobe_second pwl(0 0 2.6u 0 2.601u {vddd} 2.65u {vddd} 2.651u 0
@@ -34,6 +47,7 @@ vclear clear_source 0 pwl(0 0 3.6u 0 3.601u {vddd} 3.7u {vddd} 3.701u 0
 vread read_source 0 pwl(0 0 20.5u 0 20.501u {vddd} 20.6u {vddd} 20.601u 0)
 
 .save v(OUT) v(HIT) v(PEDESTAL) v(IN) v(VTH) v(xchannel.xcore.gate) v(xchannel.xcore.reset_n)
++ v(xchannel.gate_n) v(xchannel.arm)
 
 * ngspice cuts trtol to 1 where XSPICE devices sit. With the PMT pulse's onset resolved by its vertices,
 * trtol 7 holds every value within 0.1 mV of trtol 1 at the three corners, in 10 to 20% less time.
@@ -52,28 +66,28 @@ if gate_fall < 20.5u
 end
 
 * SECOND HIT
-* A PWL's vertices are breakpoints only while ngspice follows them from one to the next, so the moved
-* pulse drops the vertex at 0 and starts at its first vertex. ngspice then takes that vertex as the next
-* breakpoint, and the onset is resolved as in every other event. Of two breakpoints closer than ngspice's
-* least spacing one is dropped, and a PWL that loses a vertex loses all that follow. The hit therefore
-* starts midway between two points of a 0.25 ns grid, about 20 ns after the fall, and its vertices keep
-* 0.125 ns from the clock's edges, which lie on that grid.
+* The hit starts about 20 ns after the fall, midway between two points of the 0.25 ns grid on which the
+* clock's corners lie, so that its vertices keep 0.125 ns from the corners. A vertex that comes within
+* ngspice's least spacing of another breakpoint without coinciding with it is merged with it and is then
+* not a time point. The hit comes after the placed pulse's next request, which is at most 11.5 ns away.
+* The moved PWL ends at 1 s, so it does not repeat within the run.
 let second_at = (floor((gate_fall + 20n) / 0.25n) + 0.5) * 0.25n
 let now = time[length(time) - 1]
-if second_at < now + 5n
+if second_at < now + 12n
   echo "Error: the run paused too late to place the second hit"
 end
-let vertices = @i.xsecond.ipulse[coeffs]
-let count = length(vertices) / 2 - 1
-let moved = vector(2 * count)
+let vertices = @v.xshape.vshape[pwl]
+let count = length(vertices) / 2
+let moved = 0 * vector(2 * count + 2)
 let shift = second_at - vertices[2]
-let k = 0
+let k = 1
 while k < count
-  let moved[2 * k] = vertices[2 * k + 2] + shift
-  let moved[2 * k + 1] = vertices[2 * k + 3]
+  let moved[2 * k] = vertices[2 * k] + shift
+  let moved[2 * k + 1] = vertices[2 * k + 1]
   let k = k + 1
 end
-alter @i.xsecond.ipulse[pwl] = moved
+let moved[2 * count] = 1
+alter @v.xsecond.vshape[pwl] = moved
 
 * The strobe 0.5 us after the second hit would find a gate that the hit had opened, and it comes before
 * the re-arm that serves the pedestal.
@@ -124,18 +138,6 @@ if hit_first_change > 100 or hit_large_change > 100
 end
 
 * SECOND HIT AND PEDESTAL
-* The moved pulse has a vertex every 0.25 ns over its first 23 ns, and each must be a time point.
-let missed_vertices = 0
-let k = 0
-while k < 93
-  if vecmin(abs(time - moved[2 * k])) > 1f
-    let missed_vertices = missed_vertices + 1
-  end
-  let k = k + 1
-end
-if missed_vertices > 0
-  echo "Error: $&missed_vertices vertices of the second hit's onset were not time points"
-end
 * The second hit must cross the threshold while RESET_N is still high from the unstrobed gate.
 let crossing = -1
 let reset_level = -1
@@ -161,6 +163,36 @@ if second_hit_max < -0.1 or pedestal_hit < -0.1 or pedestal_mark < -0.1 or pedes
   echo "Error: the second hit's flags or the pedestal could not be read"
 end
 
+* ONSETS
+set onset_pulses = ( xfirst xlarge xafter xlate xearly xunstrobed xsecond )
+source $ROOT/benches/onset_check.spice
+
+* ARM AGAINST THE DRIVEN BENCHES' RULE
+* The registers take GATE_N at the first clock edge after its fall plus its input delay, the synchronised
+* gate rises at the next edge, and ARM at the one after. Each of the six gates' ARM is compared with that
+* rule at the start of its ramp, and one that rose in another cycle fails the run.
+let clock_first = 5.5n + clock_arrival
+let arm_offsets = vector(6)
+let index = 0
+foreach event 1 2 3 4 5 6
+  let gate_n_fall = -1
+  let arm_crossing = -1
+  meas tran gate_n_fall when v(xchannel.gate_n)=$&half_vddd fall=$event
+  meas tran arm_crossing when v(xchannel.arm)=$&half_vddd rise=$event
+  if gate_n_fall < 0 or arm_crossing < 0
+    echo "Error: the fall of GATE_N or the rise of ARM of gate $event could not be read"
+  end
+  let open_edge = ceil((gate_n_fall + gate_n_fall_delay - clock_first) / 25n)
+  let arm_rule = clock_first + (open_edge + 2) * 25n + arm_rise
+  let arm_offsets[index] = arm_crossing - arm_rise_ramp / 2 - arm_rule
+  if abs(arm_offsets[index]) > 12.5n
+    echo "Error: ARM of gate $event rose in another cycle than the driven benches' rule gives"
+  end
+  let index = index + 1
+end
+let arm_offsets_ps = arm_offsets * 1e12
+echo "ARM against the rule, ps:" $&arm_offsets_ps
+
 * FIGURES
 let held_large = held_first + large_change
 let gain_mv_pc = large_change / 8 * 1000
@@ -174,10 +206,12 @@ let pedestal_served = (pedestal_hit gt 0.5) * (pedestal_mark gt 0.5)
 let gate_fall_us = gate_fall * 1e6
 let second_at_us = second_at * 1e6
 let crossing_us = crossing * 1e6
+let arm_rule_ps = vecmax(abs(arm_offsets)) * 1e12
 echo "held_large = $&held_large"
 echo "gate_fall_us = $&gate_fall_us"
 echo "second_at_us = $&second_at_us"
 echo "crossing_us = $&crossing_us"
+echo "arm_rule_ps = $&arm_rule_ps"
 echo "gain_mv_pc = $&gain_mv_pc"
 echo "after_large_mv = $&after_large_mv"
 echo "late_strobe_mv = $&late_strobe_mv"

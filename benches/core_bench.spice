@@ -20,19 +20,21 @@ rmono RMONO 0 100k
 cout OUT 0 15p
 
 * CHANNEL WITHOUT ITS SEQUENCER
-* The logic nets of the core are driven from the board as standard-cell outputs would drive them.
+* KEEP, SAMPLE, ARM and READ_TRIG are on-chip nets driven by standard cells. Each is driven straight by
+* its output bridge's ramp, as in the channel runs, with no board driver. READ_TRIG stays low.
 xboard anode IN board
 xcore IN VTH VCM RMONO OUT gate_n keep sample arm read_trig VDD VDDD 0 channel_core
-xkeep_driver keep_source keep logic_driver
-xsample_driver sample_source sample logic_driver
-xarm_driver arm_source arm logic_driver
-xread_driver read_source read_trig logic_driver
+xkeep keep scheduled_level
+xsample sample scheduled_level
+xarm arm scheduled_level
+vread_trig read_trig 0 0
 cgate_n gate_n 0 5f
 
 * SCHEDULED LOGIC
 * A logic level whose edges the control block sets while the run is paused, as a PWL current into 1 Ohm.
-* A PWL current source sets a breakpoint at its first vertex at any breakpoint before it, while a PWL
-* voltage source would wait for the last vertex it knew of, which may lie beyond the end of the run.
+* A PWL current source sets a breakpoint at its first vertex from any breakpoint before it, and at its
+* next vertex from each vertex, so one breakpoint between the pause and a ramp makes the time steps stop
+* at both ends of the ramp.
 .subckt scheduled_level SOURCE
 ilevel 0 level pwl(1 0 2 0)
 rlevel level 0 1
@@ -52,25 +54,12 @@ gpulse ANODE 0 shape 0 1
 .ends placed_pulse
 
 * SEQUENCER TIMING
-* The driven benches place each edge where the sequencer's RTL and its bridges (spice/sequencer_edges.spice)
-* place it. The registers see the board clock's rising edge 263 ps after its mid-ramp, and each output
-* switches 300 ps later (the delay of d_cosim) plus its buffer's delay, ramping over its bridge's edge.
-* GATE_N and STROBE reach the registers through their input buffers, STROBE 0.56 ns after its source
-* starts its 1 ns ramp.
-.csparam clock_first={5.5n+263p}
+* The sequencer's delays and edges are the routed design's, from spice/sequencer_timing.spice, which
+* flow/edges.py writes beside spice/sequencer_edges.spice. The registers see the board clock's rising
+* edge CLOCK_ARRIVAL after its mid-ramp, and each output starts its ramp NAME_RISE or NAME_FALL after
+* that. Two times are this bench's own, as in the channel runs: the board clock's mid-ramp at 5.5 ns,
+* and the 0.56 ns that the strobe pad takes to half swing after its source starts its 1 ns ramp. The
+* control blocks add them to the routed delays.
+.include ../spice/sequencer_timing.spice
 .csparam clock_period=25n
-.csparam gate_n_delay=61p
-.csparam strobe_delay={0.56n+56p}
-.csparam keep_rise={300p+223p}
-.csparam keep_fall={300p+227p}
-.csparam keep_rise_ramp=184p
-.csparam keep_fall_ramp=142p
-.csparam sample_rise={300p+240p}
-.csparam sample_fall={300p+240p}
-.csparam sample_rise_ramp=177p
-.csparam sample_fall_ramp=137p
-.csparam arm_rise={300p+201p}
-.csparam arm_fall={300p+208p}
-.csparam arm_rise_ramp=178p
-.csparam arm_fall_ramp=138p
 .csparam logic_high={vddd}

@@ -1,10 +1,12 @@
 Apugate linearity over seven charges from 0.2 to 20 pC
-.param vdd=3.3 vddd=1.2 threshold=7m
+.param vdd=3.3 vddd=1.2 threshold=7m step_scale=1
 .csparam half_vddd={vddd/2}
 .include core_bench.spice
 
+* The steps that the driven benches share are sourced by the project's path, which signoff writes for
+* $ROOT, since signoff copies no sourced file into its run folder.
+
 vvth vth_board 0 {1.2 - threshold}
-vread read_source 0 0
 
 * EVENTS
 * After the first track of the hold, one event every 3.5 us, each strobed 1.0 us after it and read
@@ -29,171 +31,147 @@ xq7 anode placed_pulse
 * it rises, and ARM, which is that gate or its last value, rises one edge later and falls two edges later.
 * STROBE takes two flops and an edge detect, so a strobe is taken at the third edge after it, when the
 * synchronised gate is high there. KEEP and SAMPLE rise at that edge, SAMPLE falls 8 cycles later once
-* the gate has been open for 32, KEEP 2 cycles after SAMPLE, and HIT 4 cycles after KEEP. CLEAR returns
-* the sequencer to IDLE long before the next strobe.
-xkeep keep_source scheduled_level
-xsample sample_source scheduled_level
-xarm arm_source scheduled_level
+* the gate has been open for 32, and KEEP 2 cycles after SAMPLE. CLEAR returns the sequencer to IDLE
+* long before the next strobe. The bench raises no HIT. Each event must open a gate on GATE_N and be held
+* by SAMPLE's fall before its reading, and the INL row judges the held values (benches/measure.py).
 
 * With ngspice's default trtol of 7 the time step collapsed where a 20 pC gate closes. The channel runs
 * with the sequencer's RTL have trtol 1, which XSPICE sets, and so do these.
 .option trtol=1
-.save v(OUT) v(gate_n)
+
+* At reltol 1e-4 the bench held 20 pC about 80 uV below a run at 1e-5, which is 0.003% FS of INL, and
+* halving the step alone moved nothing. It therefore runs at 1e-5, with a 5 ns step cap, since at 1e-5
+* and 10 ns the time step collapsed at SAMPLE's fall at slow_cold. At 1e-5 the operating point at
+* slow_cold needs more than the default 100 iterations, and without them the run went on from a
+* transient operating point with the bias unstarted. A record runs the deck at a finer step with
+* step_scale below 1 (benches/records.toml).
+.option reltol=1e-5 itl1=1000
+.csparam step={1n*step_scale}
+.csparam max_step={5n*step_scale}
+.save v(OUT) v(gate_n) v(sample)
 .control
-* FIRST TRACK
-let wave = 0 * vector(8)
-let rise = clock_first + 4 * clock_period + sample_rise
-let fall = clock_first + 44 * clock_period + sample_fall
-let wave[0] = rise
-let wave[1] = 0
-let wave[2] = rise + sample_rise_ramp
-let wave[3] = logic_high
-let wave[4] = fall
-let wave[5] = logic_high
-let wave[6] = fall + sample_fall_ramp
-let wave[7] = 0
-alter @i.xsample.ilevel[pwl] = wave
-stop when time > 1u
-tran 2n 26.1u 0 10n
-delete all
-let template = @i.xshape.ipulse[pwl]
-let template_length = length(template)
-let index = 1
-foreach charge 0.2p 0.5p 1p 2p 5p 10p 20p
-  let start = 1.6u + (index - 1) * 3.5u
-  let wave = template
-  let k = 0
-  while k < template_length - 2
-    let wave[k] = template[k + 2] - template[2] + start
-    let wave[k + 1] = template[k + 3] * $charge / 1p
-    let k = k + 2
-  end
-  let wave[template_length - 2] = 1
-  let wave[template_length - 1] = 0
-  set slot = xq$&index
-  alter @v.{$slot}.vshape[pwl] = wave
-  let index = index + 1
-end
+* SEQUENCER EDGES
+source $ROOT/benches/edge_slots.spice
 
 * EVENTS
-* The run pauses where the gate opens and where it closes, and the sequencer's edges that follow are set
-* then. An altered scheduled level reads its first vertex at the next breakpoint. While the gate opens
-* the pulse's own vertices are such breakpoints, and after it closes a stop 1 ns on makes one, since
-* ngspice sets a breakpoint for each stop at a later time given during a run. Stops at a time use '>',
-* because a stop with '=' was passed by where no time point fell exactly on it.
-let readings = 0 * vector(7)
-let hits = 0 * vector(7)
+* Each event goes through two phases: 1 waiting for its gate to open, and 2 for it to close. Phase 5 runs
+* to the end. Stops at a time use '>', because a stop with '=' was passed by where no time point fell
+* exactly on it.
+compose starts values 1.6u 5.1u 8.6u 12.1u 15.6u 19.1u 22.6u
+compose charges values 0.2p 0.5p 1p 2p 5p 10p 20p
+let count = 7
+let failed = 0
 let index = 0
-foreach start 1.6u 5.1u 8.6u 12.1u 15.6u 19.1u 22.6u
-  let strobe_edge = floor(($start + 1u + strobe_delay - clock_first) / clock_period) + 1
-  let strobe_sync = clock_first + strobe_edge * clock_period
-  stop when time > $start when v(gate_n) < $&half_vddd
-  stop when time > $&strobe_sync
-  resume
-  delete all
-  let opened = -1
-  let gate_low = 2
-  meas tran gate_low min v(gate_n) from=$start
-  if gate_low < half_vddd
-    meas tran opened when v(gate_n)=$&half_vddd fall=1 td=$start
-  end
-  if opened < $start
-    echo "Error: no gate opened for the event at $start"
-    break
-  end
-  let open_edge = floor((opened + gate_n_delay - clock_first) / clock_period) + 1
-  if open_edge > strobe_edge
-    echo "Error: the strobe of the event at $start found no synchronised gate"
-    break
-  end
-
-  * ARM, KEEP AND SAMPLE
-  let wave = 0 * vector(4)
-  let rise = clock_first + (open_edge + 2) * clock_period + arm_rise
-  let wave[0] = rise
-  let wave[1] = 0
-  let wave[2] = rise + arm_rise_ramp
-  let wave[3] = logic_high
-  alter @i.xarm.ilevel[pwl] = wave
-  let drop_edge = strobe_edge + 10
-  if drop_edge < open_edge + 33
-    let drop_edge = open_edge + 33
-  end
-  let take = clock_first + (strobe_edge + 2) * clock_period
-  let drop = clock_first + drop_edge * clock_period
-  let release = drop + 2 * clock_period
-  let hits[index] = drop + 6 * clock_period
-  let wave = 0 * vector(8)
-  let wave[0] = take + sample_rise
-  let wave[1] = 0
-  let wave[2] = take + sample_rise + sample_rise_ramp
-  let wave[3] = logic_high
-  let wave[4] = drop + sample_fall
-  let wave[5] = logic_high
-  let wave[6] = drop + sample_fall + sample_fall_ramp
-  let wave[7] = 0
-  alter @i.xsample.ilevel[pwl] = wave
-  let wave[0] = take + keep_rise
-  let wave[2] = take + keep_rise + keep_rise_ramp
-  let wave[4] = release + keep_fall
-  let wave[6] = release + keep_fall + keep_fall_ramp
-  alter @i.xkeep.ilevel[pwl] = wave
-
-  * GATE CLOSES
-  let settled = opened + 10n
-  stop when time > $&settled when v(gate_n) > $&half_vddd
-  resume
-  delete all
-  let closed = -1
-  meas tran closed when v(gate_n)=$&half_vddd rise=1 td=$&opened
-  let close_edge = floor((closed + gate_n_delay - clock_first) / clock_period) + 1
-  if closed < opened or close_edge <= strobe_edge or close_edge + 2 < open_edge + 33
-    echo "Error: the gate of the event at $start closed before its hold was scheduled"
-    break
-  end
-  let wave = 0 * vector(4)
-  let fall = clock_first + (close_edge + 3) * clock_period + arm_fall
-  let wave[0] = fall
-  let wave[1] = logic_high
-  let wave[2] = fall + arm_fall_ramp
-  let wave[3] = 0
-  alter @i.xarm.ilevel[pwl] = wave
-  let kick = time[length(time) - 1] + 1n
-  stop when time > $&kick
-  resume
-  delete all
-  let readings[index] = $start + 1.69u
+let phase = 1
+let run_end = 26.1u
+let template = @v.xshape.vshape[pwl]
+let template_length = length(template)
+while index < count
+  let place_start = starts[index]
+  let place_charge = charges[index]
+  let number = index + 1
+  set slot = xq$&number
+  source $ROOT/benches/place_pulse.spice
   let index = index + 1
 end
-if time[length(time) - 1] < 26.09u
-  resume
-end
 
-* ONSETS
-* Each event must be resolved at its onset by its PWL's 0.25 ns vertices.
-let points = length(time)
-let later = time[1, points - 1]
-let earlier = time[0, points - 2]
-let gaps = later - earlier
-foreach start 1.6u 5.1u 8.6u 12.1u 15.6u 19.1u 22.6u
-  let onset_end = $start + 23n
-  let inside = (earlier ge $start) and (later le onset_end)
-  let widest = vecmax(gaps * inside)
-  if widest > 0.26n or widest <= 0
-    echo "Error: the onset of the event at $start is not resolved, with steps of up to $&widest s"
+* FIRST TRACK
+let edge_cycles[2] = 4
+let edge_cycles[3] = 44
+stop when time > 50n
+tran $&step 26.1u 0 $&max_step
+delete all
+let now = time[length(time) - 1]
+let index = 0
+let start = starts[0]
+let strobe_edge = floor((start + 1u + strobe_delay - clock_first) / clock_period) + 1
+let watch_end = clock_first + strobe_edge * clock_period
+while phase < 6 and failed = 0
+  * NEXT EDGE
+  source $ROOT/benches/next_pause.spice
+  stop when time > $&pause
+
+  * WATCHES
+  if phase = 1
+    stop when time > $&start when v(gate_n) < $&half_vddd
+    stop when time > $&watch_end
+  end
+  if phase = 2
+    stop when time > $&settled when v(gate_n) > $&half_vddd
+  end
+  resume
+  delete all
+  let now = time[length(time) - 1]
+  if now > pause
+    * EDGES DUE
+    source $ROOT/benches/edges_due.spice
+    stop when time > $&between when time < 0
+  else
+    let handled = phase
+
+    * GATE OPENS
+    if handled = 1
+      let strobe_wanted = 1
+      source $ROOT/benches/gate_opens.spice
+      if opened < start
+        echo "Error: no gate opened for event $&index"
+        let failed = 1
+        break
+      end
+      if strobed = 0
+        echo "Error: the strobe of event $&index found no synchronised gate"
+        let failed = 1
+        break
+      end
+      let phase = 2
+    end
+
+    * GATE CLOSES
+    if handled = 2
+      source $ROOT/benches/gate_closes.spice
+      if failed = 1
+        break
+      end
+      let index = index + 1
+      let phase = 5
+      if index < count
+        let start = starts[index]
+        let strobe_edge = floor((start + 1u + strobe_delay - clock_first) / clock_period) + 1
+        let watch_end = clock_first + strobe_edge * clock_period
+        let phase = 1
+      end
+    end
+
+    if handled = 5
+      let phase = 6
+    end
+  end
+  if phase < 6 and now > run_end - 1n
+    echo "Error: the run ended in phase $&phase of event $&index"
+    let failed = 1
   end
 end
 
+* RAMPS
+source $ROOT/benches/ramp_check.spice
+
+* ONSETS
+set onset_pulses = ( xq1 xq2 xq3 xq4 xq5 xq6 xq7 )
+source $ROOT/benches/onset_check.spice
+
 * HELD VALUES
-* HIT is the bench's: it rises where the sequencer would raise it, and must do so before the reading.
-let held = 0 * vector(7)
+* SAMPLE must have fallen after each event, early enough that HIT would rise before the reading.
+let held = 0 * vector(count)
 let index = 0
-foreach start 1.6u 5.1u 8.6u 12.1u 15.6u 19.1u 22.6u
+while index < count
+  let start = starts[index]
+  let reading = start + 1.69u
   let value = -1
-  let reading = readings[index]
+  let drop = -1
   meas tran value find v(OUT) at=$&reading
-  if reading <= hits[index] or value < 0
-    echo "Error: the event at $start was not flagged or not read"
+  meas tran drop when v(sample)=$&half_vddd fall=1 td=$&start
+  if drop < start or reading < drop + 6 * clock_period or value < 0
+    echo "Error: event $&index was not held before its reading"
   end
   let held[index] = value
   let index = index + 1

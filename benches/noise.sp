@@ -6,10 +6,6 @@ Apugate input-referred charge noise in the integrating state
 * hold idle: with SAMPLE high as well the operating point does not converge. The hold adds kT/C of
 * 3 pF (37 uV, 0.0007 pC at 27 C) and its buffer's noise, which this figure leaves out.
 vvth vth_board 0 {1.2 - threshold}
-vkeep keep_source 0 {vddd}
-vsample sample_source 0 0
-varm arm_source 0 0
-vread read_source 0 0
 iinject 0 anode dc 0 ac 1
 
 * DC LOOP
@@ -21,6 +17,13 @@ cpole pole 0 160n
 rdc pole IN 100meg
 
 .control
+* KEEP HIGH
+* SAMPLE and ARM stay low on their scheduled levels.
+let level_wave = 0 * vector(4)
+let level_wave[1] = logic_high
+let level_wave[2] = 1
+let level_wave[3] = logic_high
+alter @i.xkeep.ilevel[pwl] = level_wave
 op
 let int_op = v(xcore.int)
 echo "int_op_v = $&int_op"

@@ -3,31 +3,47 @@ Apugate quiescent power from both supplies, idle and armed
 .csparam analog_supply={vdd}
 .include core_bench.spice
 
+* The steps that the driven benches share are sourced by the project's path, which signoff writes for
+* $ROOT, since signoff copies no sourced file into its run folder.
+
 vvth vth_board 0 {1.2 - threshold}
-vkeep keep_source 0 0
-varm arm_source 0 0
-vread read_source 0 0
 
 * SEQUENCER OUTPUTS
 * After RST_N rises at 50 ns, the sequencer tracks the hold once, from the fourth clock edge to the 44th,
 * and then idles with every output low, as rtl/sequencer.sv does with no strobe and no gate.
-xsample sample_source scheduled_level
 
 .save i(vvdd) i(vvddd)
 .control
-let wave = 0 * vector(8)
-let rise = clock_first + 4 * clock_period + sample_rise
-let fall = clock_first + 44 * clock_period + sample_fall
-let wave[0] = rise
-let wave[1] = 0
-let wave[2] = rise + sample_rise_ramp
-let wave[3] = logic_high
-let wave[4] = fall
-let wave[5] = logic_high
-let wave[6] = fall + sample_fall_ramp
-let wave[7] = 0
-alter @i.xsample.ilevel[pwl] = wave
+* SEQUENCER EDGES
+source $ROOT/benches/edge_slots.spice
+
+* FIRST TRACK
+let edge_cycles[2] = 4
+let edge_cycles[3] = 44
+let failed = 0
+stop when time > 50n
 tran 2n 2u 0 10n
+delete all
+while vecmax(edge_cycles) >= 0 and failed = 0
+  * NEXT EDGE
+  source $ROOT/benches/next_pause.spice
+  stop when time > $&pause
+  resume
+  delete all
+  let now = time[length(time) - 1]
+  if now > pause
+    * EDGES DUE
+    source $ROOT/benches/edges_due.spice
+    stop when time > $&between when time < 0
+  else
+    echo "Error: the run ended before the first track"
+    let failed = 1
+  end
+end
+resume
+
+* RAMPS
+source $ROOT/benches/ramp_check.spice
 
 * The currents are taken over the last 0.5 us, long after the first track. Both supplies source current,
 * which reads negative.

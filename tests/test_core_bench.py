@@ -1,10 +1,18 @@
 import re
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "flow"))
+
+import edges  # noqa: E402
+
 SCALE = {"p": 1e-12, "n": 1e-9, "u": 1e-6}
+DRIVEN = ["keep", "sample", "arm", "read_trig"]
+NAMES = {"clock_arrival", "gate_n_rise_delay", "gate_n_fall_delay", "strobe_rise_delay"} | {
+    f"{port}_{edge}" for port in DRIVEN for edge in ("rise", "fall", "rise_ramp", "fall_ramp")}
 
 
 def value(text):
@@ -18,63 +26,157 @@ def value(text):
     return total
 
 
-def sequencer_timing():
-    """The driven benches' sequencer timing, from the .csparam lines of benches/core_bench.spice."""
-    timing = {}
-    for line in (ROOT / "benches" / "core_bench.spice").read_text().splitlines():
+def csparams(text):
+    """The .csparam lines of TEXT by name; a name given twice is an error."""
+    found = {}
+    for line in text.splitlines():
+        if not line.startswith(".csparam"):
+            continue
         match = re.fullmatch(r"\.csparam (\w+)=(\S+)", line.strip())
-        if match and match.group(1) != "logic_high":
-            timing[match.group(1)] = value(match.group(2))
-    return timing
+        if not match:
+            raise ValueError(f"not one .csparam: {line}")
+        if match.group(1) in found:
+            raise ValueError(f"{match.group(1)} is given twice")
+        found[match.group(1)] = value(match.group(2))
+    return found
 
 
-def bridges():
-    """Each model's parameters in spice/sequencer_edges.spice."""
-    models = {}
-    for line in (ROOT / "spice" / "sequencer_edges.spice").read_text().splitlines():
+def models(text):
+    """Each model's parameters by model name."""
+    found = {}
+    for line in text.splitlines():
         match = re.fullmatch(r"\.model (\w+) \w+\((.*)\)", line.strip())
         if match:
-            models[match.group(1)] = dict(re.findall(r"(\w+)=(\S+)", match.group(2)))
-    return models
+            found[match.group(1)] = dict(re.findall(r"(\w+)=(\S+)", match.group(2)))
+    return found
 
 
-def cosim_delay():
-    match = re.search(r"d_cosim .* delay=(\S+)", (ROOT / "spice" / "channel.spice").read_text())
-    return float(match.group(1))
+def cosim_delay(text):
+    """d_cosim's delay, from the one line that gives its model."""
+    found = re.findall(r"(?m)^\.model sequencer_rtl d_cosim .* delay=(\S+)$", text)
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} d_cosim models")
+    return value(found[0])
 
 
-# TIMING OF THE DRIVEN BENCHES
-# Listed miss: benches/core_bench.spice keeps the edges of the routed sequencer from before CLEAR acted on
-# its edge, 4 to 7 ps off the present ones. With the present edges the driven benches' time step collapsed
-# at SAMPLE's fall at tt (signoff/pending, driven_bench_edges).
-EDGES_MISS = pytest.mark.xfail(strict=True, reason="driven benches keep the previous routed edges (signoff/pending)")
+def mismatches(timing, bridges, delay):
+    """The driven benches' timing against the bridges and d_cosim's delay: what is missing, extra or off."""
+    wanted = {
+        "clock_arrival": value(bridges["sequencer_input_clk"]["rise_delay"]),
+        "gate_n_rise_delay": value(bridges["sequencer_input_gate_n"]["rise_delay"]),
+        "gate_n_fall_delay": value(bridges["sequencer_input_gate_n"]["fall_delay"]),
+        "strobe_rise_delay": value(bridges["sequencer_input_strobe"]["rise_delay"]),
+    }
+    for port in DRIVEN:
+        buffer, bridge = bridges[f"sequencer_clock_to_{port}"], bridges[f"sequencer_output_{port}"]
+        wanted[f"{port}_rise"] = delay + value(buffer["rise_delay"])
+        wanted[f"{port}_fall"] = delay + value(buffer["fall_delay"])
+        wanted[f"{port}_rise_ramp"] = value(bridge["t_rise"])
+        wanted[f"{port}_fall_ramp"] = value(bridge["t_fall"])
+    wrong = [f"{name} missing" for name in wanted if name not in timing]
+    wrong += [f"{name} extra" for name in timing if name not in wanted]
+    wrong += [f"{name} is {timing[name]:.4g}, not {wanted[name]:.4g}" for name in wanted
+              if name in timing and abs(timing[name] - wanted[name]) > 0.1e-12]
+    return wrong
 
 
-@EDGES_MISS
-def test_clock_and_inputs_follow_the_input_bridges():
-    timing, models = sequencer_timing(), bridges()
-    assert timing["clock_first"] == pytest.approx(5.5e-9 + value(models["sequencer_input_clk"]["rise_delay"]))
-    assert timing["clock_period"] == pytest.approx(25e-9)
-    for edge in ("rise_delay", "fall_delay"):
-        assert timing["gate_n_delay"] == pytest.approx(value(models["sequencer_input_gate_n"][edge]))
-    assert timing["strobe_delay"] == pytest.approx(0.56e-9 + value(models["sequencer_input_strobe"]["rise_delay"]))
+def committed():
+    return ((ROOT / "spice" / "sequencer_timing.spice").read_text(),
+            (ROOT / "spice" / "sequencer_edges.spice").read_text())
 
 
-@pytest.mark.parametrize("output", [pytest.param("keep", marks=EDGES_MISS), "sample", pytest.param("arm", marks=EDGES_MISS)])
-def test_outputs_follow_their_buffers_and_bridges(output):
-    timing, models, delay = sequencer_timing(), bridges(), cosim_delay()
-    buffer, bridge = models[f"sequencer_clock_to_{output}"], models[f"sequencer_output_{output}"]
-    assert timing[f"{output}_rise"] == pytest.approx(delay + value(buffer["rise_delay"]))
-    assert timing[f"{output}_fall"] == pytest.approx(delay + value(buffer["fall_delay"]))
-    assert timing[f"{output}_rise_ramp"] == pytest.approx(value(bridge["t_rise"]))
-    assert timing[f"{output}_fall_ramp"] == pytest.approx(value(bridge["t_fall"]))
+# COMMITTED FILES
+def test_timing_follows_the_bridges_and_cosim_delay():
+    timing, bridges = committed()
+    assert mismatches(csparams(timing), models(bridges), cosim_delay(bridges)) == []
 
 
-def test_rise_and_fall_are_not_swapped():
-    # The bridges' delays differ by a few ps, so a swapped pair must show in the ramps.
-    timing = sequencer_timing()
-    assert timing["keep_rise_ramp"] > timing["keep_fall_ramp"]
-    assert timing["arm_fall"] > timing["arm_rise"]
+def test_timing_has_exactly_the_driven_benches_names():
+    assert set(csparams(committed()[0])) == NAMES
+
+
+def test_cosim_delay_is_typed_once():
+    assert cosim_delay(committed()[1]) == pytest.approx(edges.COSIM_DELAY_PS * 1e-12)
+    assert not re.search(r"(?m)^\.model \w+ d_cosim", (ROOT / "spice" / "channel.spice").read_text())
+
+
+def test_both_files_come_from_one_run():
+    timing, bridges = committed()
+    assert timing.startswith("* Generated by python3 flow/edges.py")
+    assert bridges.startswith("* Generated by python3 flow/edges.py")
+
+
+def test_clock_bridge_has_no_band():
+    clock = models(committed()[1])["sequencer_input_clk"]
+    assert clock["in_low"] == clock["in_high"] == "{0.5*vddd}"
+    gate = models(committed()[1])["sequencer_input_gate_n"]
+    assert gate["in_low"] != gate["in_high"]
+
+
+# KNOWN ANSWERS
+def known():
+    timing = "\n".join([
+        ".csparam clock_arrival=263p", ".csparam gate_n_rise_delay=61p", ".csparam gate_n_fall_delay=59p",
+        ".csparam strobe_rise_delay=56p"] + [
+        f".csparam {port}_{edge}={number}" for port in DRIVEN
+        for edge, number in (("rise", "523p"), ("fall", "{300p+227p}"), ("rise_ramp", "184p"), ("fall_ramp", "142p"))])
+    bridges = "\n".join([
+        '.model sequencer_rtl d_cosim simulation="ivlng" sim_args=["x.vvp"] delay=300p',
+        ".model sequencer_input_clk adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=263p fall_delay=263p)",
+        ".model sequencer_input_gate_n adc_bridge(in_low=0.59 in_high=0.61 rise_delay=61p fall_delay=59p)",
+        ".model sequencer_input_strobe adc_bridge(in_low=0.59 in_high=0.61 rise_delay=56p fall_delay=57p)"] + [
+        line for port in DRIVEN for line in (
+            f".model sequencer_clock_to_{port} d_buffer(rise_delay=223p fall_delay=227p input_load=0)",
+            f".model sequencer_output_{port} dac_bridge(out_low=0 out_high={{vddd}} t_rise=184p t_fall=142p)")])
+    return timing, bridges
+
+
+def test_known_timing_matches():
+    timing, bridges = known()
+    assert mismatches(csparams(timing), models(bridges), cosim_delay(bridges)) == []
+    assert csparams(timing)["arm_fall"] == pytest.approx(527e-12)
+
+
+def test_swapped_rise_and_fall_fail():
+    timing, bridges = known()
+    swapped = timing.replace("arm_rise=523p", "arm_rise=527p").replace("arm_fall={300p+227p}", "arm_fall=523p")
+    assert mismatches(csparams(swapped), models(bridges), cosim_delay(bridges)) == [
+        "arm_rise is 5.27e-10, not 5.23e-10", "arm_fall is 5.23e-10, not 5.27e-10"]
+    ramps = timing.replace("keep_rise_ramp=184p", "keep_rise_ramp=142p")
+    ramps = ramps.replace("keep_fall_ramp=142p", "keep_fall_ramp=184p")
+    assert len(mismatches(csparams(ramps), models(bridges), cosim_delay(bridges))) == 2
+    inputs = timing.replace("gate_n_rise_delay=61p", "gate_n_rise_delay=59p")
+    inputs = inputs.replace("gate_n_fall_delay=59p", "gate_n_fall_delay=61p")
+    assert len(mismatches(csparams(inputs), models(bridges), cosim_delay(bridges))) == 2
+
+
+def test_missing_or_extra_name_fails():
+    timing, bridges = known()
+    short = "\n".join(line for line in timing.splitlines() if "sample_fall_ramp" not in line)
+    assert mismatches(csparams(short), models(bridges), cosim_delay(bridges)) == ["sample_fall_ramp missing"]
+    extra = timing + "\n.csparam clock_first=5.763n"
+    assert mismatches(csparams(extra), models(bridges), cosim_delay(bridges)) == ["clock_first extra"]
+
+
+def test_other_cosim_delay_fails():
+    timing, bridges = known()
+    assert len(mismatches(csparams(timing), models(bridges), 1e-9)) == 8
+    with pytest.raises(ValueError, match="0 d_cosim"):
+        cosim_delay(bridges.replace("d_cosim", "d_buffer"))
+    with pytest.raises(ValueError, match="2 d_cosim"):
+        cosim_delay(bridges + "\n" + bridges.splitlines()[0])
+
+
+def test_garbled_timing_fails():
+    timing, bridges = known()
+    with pytest.raises(ValueError):
+        csparams(timing.replace("arm_rise=523p", "arm_rise=5x23p"))
+    with pytest.raises(ValueError):
+        csparams(timing.replace("arm_rise=523p", "arm_rise={vddd/2}"))
+    with pytest.raises(ValueError, match="twice"):
+        csparams(timing + "\n.csparam arm_rise=523p")
+    with pytest.raises(ValueError, match="not one"):
+        csparams(timing + "\n.csparam arm_rise = 523p")
 
 
 def test_value_reads_sums_and_refuses_expressions():
