@@ -259,6 +259,89 @@ module sequencer_tb;
         clear_hit();
     endtask
 
+    // HIT AFTER AN UNSTROBED GATE
+    // A 20 pC hit with no strobe, then a hit a set time after the re-arm that ends its gate, strobed
+    // mid-cycle about 1.0 us later. The clock edge after the strobe rises samples STROBE and GATE_N
+    // together, and the sequencer takes the strobe two edges later if the gate was high there. HIT must
+    // rise exactly when it was, holding the new hit's charge and nothing of the 20 pC.
+    //
+    // The model re-arms once GATE, ARM and KEEP are all low, and then takes no comparator edge for
+    // HOLDOFF (500 ns), so a hit inside the hold-off opens no gate at all. The earliest gate after an
+    // unstrobed one therefore opens ARM's fall, the hold-off and the core's delay after it closed, as in
+    // the circuit. The model reproduces the pile-up bench at tt and fast_hot, where hits 50 and 300 ns
+    // after the re-arm open no gate and one 600 ns after it does. It cannot reproduce slow_cold, whose
+    // 766 ns hold-off leaves the 600 ns hit out, nor a gate that reopens sooner than that after the last
+    // one closed, which neither the model nor the circuit makes. The model judges its hold-off at the
+    // threshold crossing, so it leaves 2 pC 2 ns before the end and 0.2 pC 10 ns before it, which the
+    // circuit takes at every corner (holdoff_2pc and holdoff_0p2pc). The cases up to the end of the
+    // hold-off must therefore only agree with their gate.
+    typedef enum {NO_GATE, GATE, EITHER} opening_t;
+
+    task automatic hit_after_unstrobed_gate(real charge, real delay, bit from_holdoff_end, opening_t opening);
+        real onset, rearmed, holdoff_end, previous, expected, sampling_edge;
+        bit seen, open;
+        string timing;
+        holdoff_end = channel.HOLDOFF * 1e9;
+        if (!from_holdoff_end) timing = $sformatf("%0.0f ns after the re-arm", delay);
+        else if (delay < 0.0) timing = $sformatf("%0.0f ns before the end of the hold-off", -delay);
+        else if (delay > 0.0) timing = $sformatf("%0.0f ns after the end of the hold-off", delay);
+        else timing = "at the end of the hold-off";
+        start_case($sformatf("%0.1f pC %s that follows an unstrobed 20 pC gate", charge * 1e12, timing));
+        pmt_hit(20e-12, onset);
+        wait (gate);
+        wait (!gate);
+        wait (reset);
+        rearmed = $realtime;
+        previous = out;
+        expected = rest + gain * charge;
+        onset = rearmed + delay + (from_holdoff_end ? holdoff_end : 0.0);
+        wait_until(onset);
+        anode_charge = charge;
+        anode_event = 1'b1;
+        #10 anode_event = 1'b0;
+
+        // STROBE
+        sampling_edge = edge_after(onset + 1000.0);
+        wait_until(sampling_edge - PERIOD / 2);
+        pulse_strobe();
+        wait_hit(HIT_TIMEOUT, seen);
+        check(magnitude(sampling_edge - gate_rise) > 1.0 && magnitude(sampling_edge - gate_fall) > 1.0,
+              "the gate switched within 1 ns of the edge that samples the strobe");
+        open = gate_rise < sampling_edge && (gate_fall < gate_rise || gate_fall > sampling_edge);
+        if (gate_rises != 2) $display("%s: no gate", case_name);
+        else if (open) $display("%s: gate opened %0.1f ns after the end of the hold-off and open at the strobe",
+                                case_name, gate_rise - rearmed - holdoff_end);
+        else $display("%s: gate opened %0.1f ns after the end of the hold-off and closed at the strobe",
+                      case_name, gate_rise - rearmed - holdoff_end);
+
+        // HIT AGAINST THE GATE
+        if (open) begin
+            check(seen, "no HIT although the gate was open at the strobe");
+            if (seen) begin
+                check(magnitude(previous - expected) > 2 * TOLERANCE,
+                      "OUT already held this charge's level, so the case cannot show which event was held");
+                check(!pedestal_at_hit, "the hit was flagged as a pedestal");
+                check(magnitude(sample_rise - sampling_edge - 2 * PERIOD) < 0.01,
+                      $sformatf("SAMPLE rose %0.1f ns after the edge that sampled the strobe, expected %0.1f ns",
+                                sample_rise - sampling_edge, 2 * PERIOD));
+                check_held(charge);
+                check(sample_fall - gate_rise >= 32 * PERIOD, "SAMPLE fell before the network drained");
+                check_hold_sequence();
+                clear_hit();
+            end
+        end else begin
+            check(!seen && sample_rises == 0, "HIT or SAMPLE rose although no gate was open at the strobe");
+            check(magnitude(out - previous) <= SETTLED,
+                  $sformatf("OUT moved from %0.4f V to %0.4f V with no gate at the strobe", previous, out));
+        end
+        check(opening != GATE || gate_rises == 2, "the hit opened no gate");
+        check(opening != NO_GATE || gate_rises == 1, "the hit opened a gate inside the hold-off");
+        check(gate_rises <= 2 && hit_rises <= 1 && pedestal_rises == 0,
+              $sformatf("%0d gates, %0d HIT and %0d PEDESTAL, expected at most 2, 1 and 0",
+                        gate_rises, hit_rises, pedestal_rises));
+        wait_rearmed();
+    endtask
+
     initial begin
         real onset, held;
         bit seen;
@@ -428,12 +511,27 @@ module sequencer_tb;
         wait_rearmed();
         ordinary_event(3e-12, 1000.0, 12.5);
 
+        // PILE-UP AND THE END OF THE HOLD-OFF
+        hit_after_unstrobed_gate(2e-12, 50.0, 0, NO_GATE);
+        hit_after_unstrobed_gate(2e-12, 300.0, 0, NO_GATE);
+        hit_after_unstrobed_gate(2e-12, 600.0, 0, GATE);
+        hit_after_unstrobed_gate(2e-12, -10.0, 1, EITHER);
+        hit_after_unstrobed_gate(0.2e-12, -10.0, 1, EITHER);
+        hit_after_unstrobed_gate(2e-12, -2.0, 1, EITHER);
+        hit_after_unstrobed_gate(0.2e-12, -2.0, 1, EITHER);
+        hit_after_unstrobed_gate(2e-12, 0.0, 1, EITHER);
+        hit_after_unstrobed_gate(0.2e-12, 0.0, 1, EITHER);
+        hit_after_unstrobed_gate(2e-12, 5.0, 1, GATE);
+        hit_after_unstrobed_gate(0.2e-12, 5.0, 1, GATE);
+        hit_after_unstrobed_gate(2e-12, 100.0, 1, GATE);
+        ordinary_event(4e-12, 1000.0, 18.75);
+
         $display("failures = %0d", failures);
         $finish;
     end
 
     initial begin
-        #(80_000);
+        #(160_000);
         $display("FAIL at %0.1f ns, %s: the bench did not finish", $realtime, case_name);
         $display("failures = %0d", failures + 1);
         $finish;

@@ -33,6 +33,11 @@ def test_sequencer_bench_passes(tmp_path):
     assert done.stdout == "failures = 0\n", done.stderr
     log = (tmp_path / "sequencer_tb.log").read_text()
     assert log.count("not flagged") + log.count("held and flagged") == 3
+    # Each hit after an unstrobed gate prints one outcome, so a case that did not run fails here.
+    outcomes = [line for line in log.splitlines()
+                if "follows an unstrobed 20 pC gate: " in line and " held " not in line]
+    assert len(outcomes) == 12
+    assert all(line.endswith(": no gate") or line.endswith("open at the strobe") for line in outcomes)
 
 
 def test_reset_test_passes(tmp_path):
