@@ -62,7 +62,7 @@ Review of the plan
      - Re-arming lifts IN by up to 16 mV for 100 ns, so a small hit just after is lost or clipped.
      - The monostable ignores comparator edges while RESET_N is high and for 500 ns after it falls.
      - pileup, a 20 pC event followed by 2 pC at 50, 300 and 600 ns after the re-arm, at every corner
-       (rows pileup_50ns, pileup_300ns, pileup_600ns and pileup_partial).
+       (rows pileup_50ns, pileup_300ns, pileup_600ns, and pileup_600ns_taken at tt and fast_hot).
    * - 7
      - moderate
      - With HIT set, the old event was read as the pedestal.
@@ -218,3 +218,67 @@ clone. None of these cases made a locked row fail, but each made a row or a clai
        the noise bench's charge gain.
      - The bench table of the datasheet, with each run's time before and after, and the clean-clone
        CI's wall and CPU time.
+
+Review of the faster sign-off
+-----------------------------
+
+The channel benches were read again after their logic nets moved to bench sources, and run whole on a
+clean clone. These cases made rows pass that could not fail, or left the benches on numbers that the
+routed design no longer gave.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 34 26
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - 26
+     - The hold-off and pile-up rows passed when the hit was lost. With VTH moved after the lone event
+       so that no 2 pC hit could open a gate, every holdoff_2pc row passed, since the bench's own
+       decision set both the taken figure and the partial count, and scaled each held difference.
+     - A case counts as taken only where its gate opened on GATE_N and the integrator held at least half
+       the lone hit's step when SAMPLE fell. OUT is read whether a case was taken or not. The cases that
+       must be taken have rows of their own, and the check of each hit's place against the end of its
+       own hold-off runs for every case. The partial rows are gone, and the sequencer's handling of a
+       hit after a gate and at the end of the hold-off is judged on the model and RTL instead.
+     - holdoff_2pc and holdoff_0p2pc at every corner (rows holdoff_*_plus5ns_taken and
+       holdoff_*_plus100ns_taken), pileup at tt and fast_hot (row pileup_600ns_taken), and
+       tests/sequencer_tb.sv (row sequencer_bench). The planted tests/cases/holdoff_lost_hit.patch
+       fails both taken rows of holdoff_2pc at tt (doc/failures.rst).
+   * - 27
+     - The PMT pulse could lose its onset vertices in the benches that judge gain, delay and walk, since
+       ngspice moves a PWL current source to its next vertex only when a time point lands on the last.
+       Only channel_gain's second hit was checked.
+     - The pulse is a PWL voltage, one volt per ampere, into a transconductance, and every bench that
+       judges a charge or a delay sources one check (benches/onset_check.spice), which fails the run
+       unless each of the 93 onset vertices of every event lies within 0.5 ps of a time point.
+     - channel_gain, timing, core_timing, powerup, hold_droop, the model's channel run, inl, pileup,
+       holdoff_2pc and holdoff_0p2pc at every corner, and the check's known cases in
+       tests/test_pmt_pulse.py.
+   * - 28
+     - The driven benches retyped the sequencer's edges from an earlier routed design, 4 to 7 ps off the
+       present one, and loaded on-chip nets with a board pad. With the present edges their time step
+       collapsed at SAMPLE's fall.
+     - flow/edges.py writes spice/sequencer_timing.spice beside the bridges, and the driven benches
+       include it. They pause 3 ns ahead of each scheduled edge and set it then, drive KEEP, SAMPLE and
+       ARM with the bridge's ramp and no pad, and fail unless every ramp starts and ends on a time
+       point.
+     - inl, power, pileup, holdoff_2pc and holdoff_0p2pc at every corner, and tests/test_core_bench.py,
+       which compares the timing file with the bridges and the d_cosim delay.
+   * - 29
+     - The clock's input bridge read X inside its 20 mV band, and Icarus counted 0 to X to 1 as two
+       rising edges. Each event's onset vertex at the clock's mid-ramp did this, so ARM rose a cycle
+       early in every RTL bench.
+     - The clock's bridge has one threshold at half of VDDD and cannot read X. channel_gain fails unless
+       ARM rises within half a cycle of the edge that the driven benches give it.
+     - channel_gain at every corner (the ARM check, printed as arm_rule_ps).
+   * - 30
+     - inl at slow_cold read 0.0321% FS before the benches changed and 0.0050% after, unexplained.
+     - One run at slow_cold for each change showed that the old RTL bench dropped SAMPLE one or two
+       cycles early, which held 20 pC 0.69 mV low. The driven bench places SAMPLE's eight cycles. At
+       reltol 1e-4 the bench still held 20 pC 80 uV below a run at 1e-5, 0.003% FS, so its transient now
+       runs at reltol 1e-5 with a 5 ns step cap.
+     - inl at every corner, and the record inl_fine at tt and slow_cold at half that step
+       (benches/records.toml, ``make records``), which the datasheet gives beside CI's figure.

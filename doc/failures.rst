@@ -165,10 +165,53 @@ Benches
 - **Collapsed step where a large gate closes.** With the default trtol the driven inl bench's time step
   collapsed where the 20 pC gate closed at tt. The driven benches set trtol=1, as XSPICE sets it in the
   benches with the sequencer. Their step also collapsed at SAMPLE's fall, where the control block had
-  altered a PWL level, once the sequencer's edges moved by 4 to 7 ps with the new routed design, so they
-  keep the previous edges for now (signoff/pending).
+  altered a PWL level far ahead of its edge, once the sequencer's edges moved by 4 to 7 ps with the new
+  routed design. The driven benches now pause 3 ns ahead of each edge and set it then, drive the logic
+  nets with no pad, and ran clean with the present edges at the three corners.
 - **Measured value named after a node.** A measured value called hit replaced the vector of v(HIT), and
   the later measurements of HIT failed. Measured values now take names that no saved node has.
+- **Ramp ends off their time points.** The first check that each KEEP, SAMPLE and ARM ramp starts and
+  ends on a time point, within 1 fs, voided inl at slow_cold and fast_hot with ends 0.35 to 0.49 ps off.
+  ngspice merges a breakpoint that comes within 5e-5 of the largest step of another, 0.5 ps at a 10 ns
+  step, which happened where the KEEP and SAMPLE ramps start 11 ps apart. The check allows 0.5 ps, and a
+  copy of the bench without the breakpoints still failed it with ends 2 to 24 ps off.
+- **Onset vertices merged with a pause.** The onset check of the RTL benches, sourced by the driven
+  benches, found one or two of an event's 93 vertices 0.498 ps from the nearest time point in inl,
+  pileup and holdoff_2pc at tt, where a pause of the control block fell beside them. Such a vertex is
+  resolved as well as one on its point, so the check allows the same 0.5 ps as the ramps. A vertex
+  that is stepped over lies 0.25 ns from a point and still fails it.
+- **Logic levels lost to the board sources.** Once benches/core_bench.spice drove KEEP, SAMPLE and ARM
+  on its scheduled levels, timing and noise still set the board sources, which no longer reached the
+  nets. SAMPLE sat low, and timing's operating point at tt and -20 C failed. Both now set the scheduled
+  levels, and timing sets SAMPLE again after each reset, since reset rebuilds the circuit and drops an
+  alter.
+- **A stop in a sourced file.** Once the pause before each edge was sourced from a shared file, every
+  driven bench ran past its first edge and failed its ramp check, because a stop set in a sourced file
+  does not take effect. The stop at the pause, and the one between the pause and the edges, now stay
+  in each deck. The second had already been sourced without effect, and the held values were the same
+  to the last printed digit with it in the deck.
+- **A failed measurement voided the hold-off run.** The first count of taken cases found SAMPLE's fall
+  after each case with a meas, and where a case had none, as with the planted lost hit, the failed meas
+  voided the whole run. The hold-off and pile-up benches find the falls on the saved time points.
+- **Lost hits passed the hold-off rows.** With VTH moved to 1.0 V after the lone event, so that no 2 pC
+  hit could open a gate, every row of holdoff_2pc passed, because the bench's own decision made the
+  taken figure and scaled each held difference. A case now counts as taken only where its gate opened
+  on GATE_N and the integrator held at least half the lone hit's step, and the cases that must be taken
+  have rows. We keep the planted case as tests/cases/holdoff_lost_hit.patch. Applied to a copy and run at
+  tt outside CI, every case reads not taken and 0 mV, and the rows holdoff_2pc_plus5ns_taken and
+  holdoff_2pc_plus100ns_taken fail.
+- **INL from a sequencer clocked twice.** inl at slow_cold read 0.0321% FS while it ran the sequencer's
+  RTL. SAMPLE fell one cycle early on most events and two cycles early on the 20 pC event, so the hold
+  tracked the 0.45 V step to 20 pC for 6 cycles instead of 8 and held it 0.69 mV low. This fits the
+  clock bridge's X band, through which the registers were clocked twice. One run at slow_cold for each
+  change showed that the PWL pulse and the 2 ns step cap moved the figure by less than 0.008% FS, and
+  the logic from the bench moved it to 0.0050%.
+- **INL limited by reltol.** At reltol 1e-4 inl held 20 pC about 80 uV below a run at 1e-5, 0.003% FS,
+  while halving the step alone moved nothing. At 1e-5 and a 10 ns step cap the time step collapsed at
+  SAMPLE's fall at slow_cold, and the operating point there needed more than the default 100
+  iterations. Without them ngspice went on from a transient operating point with the bias unstarted,
+  and no gate opened. inl now runs at reltol 1e-5 with a 5 ns cap and itl1=1000. Setting reltol in the
+  control block while the run was paused left the run at 1e-4.
 
 Sequencer bridges and model
 ---------------------------
@@ -187,5 +230,21 @@ Sequencer bridges and model
   the pair saw 20 uV of difference under 1 V of common mode, and the finite common-mode rejection read as
   a gain of 2.5e5 at 0.01 Hz against a flat 8.8e4. The deck now closes the loop from INT to SUM through
   100 MOhm and 10 F, which holds SUM at AC ground.
+- **A bench voided by the pulse's new form.** Once the PMT pulse became a PWL voltage, channel_gain
+  still altered the PWL current source that the pulse no longer had, and every run voided itself. It
+  now moves the placed pulse's voltage PWL.
+- **A moved pulse lost its onset.** A PWL voltage source asks for its next vertex only once the run
+  passes the one it last asked for, so channel_gain's second hit, which started at 100 us and was moved
+  by alter, lost all 93 onset vertices in a scratch deck. The hit is now a PWL that repeats from 5 ns
+  and asks for a point at each corner of the clock until it is placed, where the clock has points
+  anyway. The moved PWL ends at 1 s, since its repeat otherwise played the pulse again 1.1 us later.
+- **ARM a cycle early after every gate.** Every event starts on the clock's grid, so its vertex 5.5 ns
+  after the start was a time point at the clock's mid-ramp, inside the clock bridge's 20 mV band. The
+  bridge read X, and Icarus clocked every register twice, so ARM rose one cycle before the edge that the
+  driven benches give it. The clock's bridge now has one threshold at half of VDDD, and channel_gain
+  fails unless ARM rises within half a cycle of that edge.
+- **Channel run measured twice.** Once model/channel_run.sp had a control block, ngspice ran its .meas
+  lines again at the end of the batch, where the measurements of parameters printed failed. The
+  measurements now sit in the control block.
 - **Droop lost in six digits.** meas keeps six significant digits, so a held 1.197974 V read as zero
   droop over 40 us in the model's hold deck. The deck now measures OUT less its held level.

@@ -73,9 +73,10 @@ kit's stock OpenROAD flow with no violation and positive slack at both corners, 
 bridges to it take their delays and edges from the routed design. The open items, none of them a
 missed row, are listed in signoff/pending, which CI prints after the sign-off runs.
 
-The clean-clone CI took 16 minutes of wall time and 87.5 CPU-minutes on eight cores. The benches whose
-rows do not judge the logic drive the logic nets from bench sources with the sequencer's timing, and
-the others keep the RTL under d_cosim (doc/datasheet.rst, Benches).
+Two clean-clone CI runs of the present benches gave the same figures in 17 and 23 minutes of wall time
+and 90.5 and 120.9 CPU-minutes on eight cores. The machine ran about 30% slower in the second. The
+benches whose rows do not judge the logic set the logic nets themselves at the edges of the routed
+sequencer, and the others keep the RTL under d_cosim (doc/datasheet.rst, Benches).
 
 ## Building and testing
 
@@ -84,7 +85,7 @@ make            # netlists from xschem, the sequencer for ngspice, the drawn cel
 make test       # what CI runs: the measurement tests, then signoff run on each configuration in signoff/
 make crossings  # each block's shortest bench at the crossings of the ranges, outside CI
 make records    # the model's transfer curve and walk, and the datasheet's plots, outside CI
-make edges      # the sequencer through the flow, and spice/sequencer_edges.spice from its result
+make edges      # the sequencer through the flow, and the bridges and driven benches' edges from its result
 ```
 
 `make` prints the held values of the three events, simulated with the extracted comparator and
