@@ -2,12 +2,12 @@ export PDK := ihp-sg13g2
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 BUILD := build
-CELLS := divider comparator monostable integrator sample_hold bias level_up level_down
+CELLS := divider comparator monostable gate_reference integrator sample_hold bias level_up level_down
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 OSDI := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 DEMO := $(BUILD)/demo
-DRAWN := comparator monostable
+DRAWN := comparator monostable gate_reference
 LAYOUTS := $(DRAWN:%=$(BUILD)/layout/%.gds)
 EXTRACTED := $(DRAWN:%=$(BUILD)/layout/%.spice)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -56,7 +56,7 @@ edges:
 # LAYOUT
 # Magic runs each cell's script in the build folder, where it leaves its .mag files. Magic goes on after
 # an error in a sourced script, so its log is searched for one.
-layout: $(LAYOUTS) $(EXTRACTED) $(BUILD)/layout/layout.png
+layout: $(LAYOUTS) $(EXTRACTED) $(BUILD)/layout/layout.png $(DRAWN:%=$(BUILD)/layout/%.png)
 
 $(BUILD)/layout/%.gds: layout/%.tcl layout/add_extblock.py
 	@mkdir -p $(@D)
@@ -71,9 +71,12 @@ $(BUILD)/layout/%.spice: $(BUILD)/layout/%.gds $(BUILD)/xschem/%.spice layout/dr
 	signoff extract signoff/core.toml $*
 	$(PYTHON_EXE) layout/drop_floating.py $(BUILD)/extracted/$*.spice $@
 
-# doc/layout.png is a copy of this picture.
+# doc/layout.png is a copy of this picture, and doc/CELL.png of each cell's own.
 $(BUILD)/layout/layout.png: $(LAYOUTS) layout/plot_layout.py
 	$(PYTHON_EXE) layout/plot_layout.py $(LAYOUTS) $@
+
+$(BUILD)/layout/%.png: $(BUILD)/layout/%.gds layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py $< $@
 
 # DEMO
 # The channel at typical on three events, run by plain ngspice on copies of the decks with $ROOT filled in.

@@ -23,12 +23,14 @@ vvth vth_board 0 pwl(0 1.19 2u 1.19 6u 1.23)
 * comparator_schematic is the schematic comparator under its own name, since the channel's comparator
 * is the extracted one.
 xboard anode IN board
-xbias VDD 0 ib_cmp ib_mono ib_int ib_sh bias
+xbias VDD 0 ib_cmp ib_mono ib_int ib_sh ib_ref bias
 xdivider IN sum VCM 0 divider
 xcomparator VDD 0 ib_cmp VTH IN read_trig_hv cmp comparator_schematic
 xintegrator VDD 0 ib_int VCM sum reset_n int integrator
-* The extracted monostable loads CMP with its differentiator and draws its bias as in the channel.
-xmonostable VDD 0 ib_mono cmp RMONO arm_hv keep_hv gate monostable_reset_n monostable
+* The extracted monostable loads CMP with its differentiator and draws its bias and discharge current as
+* in the channel.
+xreference VDD 0 ib_ref RMONO idis 0 0 gate_reference
+xmonostable VDD 0 ib_mono cmp idis arm_hv keep_hv gate monostable_reset_n monostable
 .ic v(xmonostable.q)=0
 
 * Wire loads of channel_core.
@@ -36,6 +38,7 @@ cwire_in IN 0 30f
 cwire_cmp cmp 0 20f
 cwire_gate gate 0 30f
 cwire_reset monostable_reset_n 0 30f
+cwire_idis idis 0 30f
 
 * LOGIC LEVELS
 * The level shifters' outputs are at VSS in this state, and the integrator is held in reset.

@@ -23,7 +23,8 @@ cout OUT 0 15p
 * KEEP, SAMPLE, ARM and READ_TRIG are on-chip nets driven by standard cells. Each is driven straight by
 * its output bridge's ramp, as in the channel runs, with no board driver. READ_TRIG stays low.
 xboard anode IN board
-xcore IN VTH VCM RMONO OUT gate_n keep sample arm read_trig VDD VDDD 0 channel_core
+xcore IN VTH VCM idis ib_ref OUT gate_n keep sample arm read_trig VDD VDDD 0 0 channel_core
+xreference VDD 0 ib_ref RMONO idis 0 0 gate_reference
 xkeep keep scheduled_level
 xsample sample scheduled_level
 xarm arm scheduled_level

@@ -24,11 +24,14 @@ rdivider IN VCM 10k
 
 * CORE
 * The bias block sinks 10 uA from each IBIAS diode. The channel's timing bench runs the same core with
-* the bias block itself over its spread.
+* the bias block itself over its spread. The gate reference sends the monostable its discharge current,
+* and its two spare outputs run to VSS.
 ibias_cmp VDD IB_CMP 10u
 ibias_mono VDD IB_MONO 10u
+ibias_ref VDD IB_REF 10u
+xreference VDD 0 IB_REF RMONO IDIS 0 0 gate_reference
 xcomparator VDD 0 IB_CMP VTH IN TRIG CMP comparator
-xmonostable VDD 0 IB_MONO CMP RMONO ARM KEEP GATE RESET_N monostable
+xmonostable VDD 0 IB_MONO CMP IDIS ARM KEEP GATE RESET_N monostable
 vtrig TRIG 0 0
 varm ARM 0 0
 vkeep KEEP 0 0
@@ -37,6 +40,7 @@ vkeep KEEP 0 0
 * The wires of the channel and the gates that GATE and RESET_N drive there: the level shifter's input
 * and the integrator's reset switch with its inverter.
 ccmp CMP 0 20f
+cidis IDIS 0 30f
 cgate GATE 0 45f
 creset RESET_N 0 60f
 cin IN 0 30f

@@ -1,14 +1,19 @@
-Apugate gate length and re-arm hold-off from the monostable, with their mismatch
+Apugate gate length and re-arm hold-off from the monostable fed by the gate reference, with their mismatch
 .param vdd=3.3
 .csparam half_vdd={vdd/2}
 
 * SUPPLY AND BIAS
 vsupply vdd_source 0 {vdd}
 rsupply vdd_source VDD 1
-xbias VDD 0 ib_cmp IB_MONO ib_int ib_sh bias
+xbias VDD 0 ib_cmp IB_MONO ib_int ib_sh IB_REF bias
 rcmp ib_cmp 0 10k
 rint ib_int 0 10k
 rsh ib_sh 0 10k
+
+* REFERENCE
+* As in the channel, the monostable takes one output and the two spares run to VSS.
+xreference VDD 0 IB_REF RMONO IDIS 0 0 gate_reference
+cwire_idis IDIS 0 30f
 
 * The comparator's output stage drives CMP with about 1 kOhm for as long as a small pulse stays past
 * the threshold.
@@ -16,7 +21,7 @@ vcmp cmp_source 0 pwl(0 0 200n 0 201n {vdd} 250n {vdd} 251n 0)
 rcmp_source cmp_source CMP 1k
 varm ARM 0 0
 vkeep KEEP 0 0
-xmonostable VDD 0 IB_MONO CMP RMONO ARM KEEP GATE RESET_N monostable
+xmonostable VDD 0 IB_MONO CMP IDIS ARM KEEP GATE RESET_N monostable
 cgate GATE 0 50f
 creset RESET_N 0 50f
 

@@ -3,7 +3,7 @@ Apugate hold and buffer noise at OUT while tracking, into the output load
 
 vsupply vdd_source 0 {vdd}
 rsupply vdd_source VDD 1
-xbias VDD 0 ib_cmp ib_mono ib_int IB_SH bias
+xbias VDD 0 ib_cmp ib_mono ib_int IB_SH VDD bias
 rcmp ib_cmp 0 10k
 rmono ib_mono 0 10k
 rint ib_int 0 10k

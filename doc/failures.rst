@@ -248,3 +248,13 @@ Sequencer bridges and model
   measurements now sit in the control block.
 - **Droop lost in six digits.** meas keeps six significant digits, so a held 1.197974 V read as zero
   droop over 40 us in the model's hold deck. The deck now measures OUT less its held level.
+
+Gate reference
+--------------
+
+- **RMONO cut from the follower in the first layout.** The gate reference's RMONO track started at
+  MO2's gate, right of MF, so MF's source pad stood alone on Metal3. LVS found MF's source off RMONO and
+  KLayout found the lone pad under the minimum Metal3 area. The track now starts at MF's source.
+- **VREF split at the divider.** The VREF track stopped at MO1's gate, 0.19 um short of the pad of the
+  divider's tap on its left, which LVS read as two nets and KLayout as a Metal3 notch. The track now
+  spans both.

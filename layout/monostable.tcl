@@ -1,10 +1,9 @@
 # SIZES
 # Finger width, length and fingers of every device, as in xschem/monostable.sch. A wide device is
-# drawn as two fingers with its output in the middle. CC and MF may be resized here alone.
+# drawn as two fingers with its output in the middle.
 array set size {
-  MB0 {4 2 1}  MB1 {2 2 1}  MB2 {4 2 1}  MB3 {0.4 2 1}  MB4 {4 2 1}
-  MO1 {4 2 1}  MO2 {4 2 1}  MO3 {2 2 1}  MO4 {2 2 1}  MF {5 1 2}
-  MP1 {4 8 1}  MP2 {4 8 1}  MN1 {2 16 1} MN2 {2 16 1} M1 {4 0.45 1}
+  MB0 {4 2 1}  MB1 {2 2 1}  MB2 {4 2 1}  MB4 {4 2 1}
+  MFL {0.5 40 1} MN1 {2 16 1} MN2 {2 16 1} M1 {4 0.45 1}
   MCT {4 2 1}  MC1 {4 1 1}  MC2 {4 1 1}  MC3 {2 2 1}  MC4 {2 2 1}  MC5 {4 2 1}
   MC6 {4 2 1}  MC7 {1 0.45 1} MC8 {2 0.45 1} MC9 {1 0.45 1} MC10 {2 0.45 1}
   MDC {4 0.45 1} MS {2 0.45 1} MEN {2 0.45 1} MQ {1 0.45 1} PQ {0.5 1 1}
@@ -15,7 +14,7 @@ array set size {
   ME1 {0.5 0.45 1} ME2 {0.5 0.45 1} PE1 {2 0.45 1} PE2 {2 0.45 1}
 }
 # Square MIM sides and resistor units (width, length, units in series)
-array set side {C2 20.04 CC 25.8 C3 13.48 C1 8.2 CPU 3.6}
+array set side {C2 20.04 C3 13.48 C1 8.2 CPU 3.6}
 array set resistor {RU {1 35 11} RD {0.5 9.625 4}}
 
 # START
@@ -449,9 +448,9 @@ track $t1 $bias(hc) [expr {$bias(hc) + 0.5}]
 track $t0 [finger MB1] 72.8
 
 
-# MIRROR AND REGULATOR
-# MP1A to MP1D and MP2 in one row with the output unit in the middle and dummies at the ends,
-# all four units and MN1 with MN2 in one orientation.
+# DISCHARGE MIRROR
+# MN1 takes IDIS and MN2 discharges C2, both in one orientation. The floor device MFL lies in the PMOS
+# row above them, and takes PB from the timing block on Metal4.
 # The channel and the PMOS row follow the widest device of each row.
 proc tallest {units} {
   global size
@@ -459,64 +458,36 @@ proc tallest {units} {
   foreach unit $units {set w [expr {max($w, [lindex $size($unit) 0])}]}
   return $w
 }
-set t5 [expr {35.4 + [tallest {MN1 MN2 MF MO2 MO1 MB3}] + 1.0}]
-lassign [lmap k {4 3 2 1} {expr {$t5 + 0.5 * $k}}] t1 t2 t3 t4
-set edge [grid [expr {$t1 + 0.995 + [tallest {MP1 MP2 MO3 MO4}]}]]
+set t5 [expr {35.4 + [tallest {MN1 MN2}] + 1.0}]
+lassign [lmap k {2 1} {expr {$t5 + 0.5 * $k}}] t3 t4
+set edge [grid [expr {$t3 + 0.995 + [tallest {MFL}]}]]
 set vdd [expr {$edge + 0.8}]
-set pmos [columns 1.0 [list p $edge] {n 0} 0.4 {MP1X/- MP1A/- MP1B/- MP2/- MP1C/- MP1D/- MP1Y/- 0.4 MO3/- MO4/-}]
-set nmos [columns 1.0 {p 0} {n 35.4} $gap {-/MN1 -/MN2 -/MF -/MO2 -/MO1 -/MB3}]
+set pmos [columns 1.0 [list p $edge] {n 0} 0.4 {MFL/-}]
+set nmos [columns 1.0 {p 0} {n 35.4} $gap {-/MN1 -/MN2}]
 
 # Supplies
 vdd_rail 0 72.8 $vdd
-rect nwell 0.35 [expr {$t1 + 0.2}] [expr {$pmos + 0.65}] [expr {$vdd + 1.45}]
-foreach name {MP1X MP1A MP1B MP2 MP1C MP1D MP1Y MO4} {rail $name 0 $vdd}
-foreach name {MP1X MP1Y MO3} {rail $name 1 $vdd}
-tie MP1X 1
-tie MP1Y 1
-foreach name {MN1 MN2 MB3} {rail $name [expr {$name eq "MB3"}] 34.2}
+rect nwell 0.35 [expr {$t3 + 0.2}] [expr {$pmos + 0.65}] [expr {$vdd + 1.45}]
+rail MFL 0 $vdd
+foreach name {MN1 MN2} {rail $name 0 34.2}
 
-# DP, DN and the regulator's nodes
-foreach name {MP1A MP1B MP1C MP1D} {riser [stripe_via $name 1 inner] [expr {[stripe $name 1] + 0.05}] $t1}
-foreach name {MP1A MP1B MP2 MP1C MP1D} {riser [gate_via $name] [finger $name] $t1}
-riser [stripe_via MF 1 inner] [stripe MF 1] $t1
-riser [stripe_via MP2 1 inner] [expr {[stripe MP2 1] + 0.05}] $t4
+# IDIS, VC and PB
 tie MN1 1
 riser [gate_via MN1 0 3.0] [expr {[finger MN1] + 3.0}] $t4
 riser [gate_via MN2 0 3.0] [expr {[finger MN2] + 3.0}] $t4
 riser [stripe_via MN2 1 inner] [expr {[stripe MN2 1] + 0.05}] $t5
-tie MO3 0
-rect m1 [finger MO3] [expr {[lindex [active MO3] 0] - 0.30}] [finger MO4] [expr {[lindex [active MO3] 0] - 0.14}]
-riser [gate_via MO4 0 -0.6] [expr {[finger MO4] - 0.6}] $t2
-riser [stripe_via MO4 1 inner] [expr {[stripe MO4 1] + 0.05}] $t3
-fingers MF
-riser [gate_via MF 1] [finger MF 1] $t3
-riser [stripe_via MO2 0 inner] [expr {[stripe MO2 0] - 0.05}] $t3
-riser [stripe_via MF 2 inner] [expr {[stripe MF 2] + 0.05}] $t5
-riser [gate_via MO2] [finger MO2] $t5
-bridge MO2 1 MO1 0
-riser [stripe_via MO1 1 inner] [expr {[stripe MO1 1] + 0.05}] $t2
-riser [gate_via MO1] [finger MO1] $t4
-riser [gate_via MB3] [finger MB3] $t4
-# RMONO joins the outer fingers of MF below it, and OT runs below MO1 to MB3.
-foreach i {0 2} {vwire m1 [stripe MF $i] [stripe_end MF outer] 34.75 0.26}
-rect m1 [expr {[stripe MF 0] - 0.13}] 34.75 [expr {[stripe MF 2] + 0.13}] 35.01
-vwire m1 [stripe MO1 0] [stripe_end MO1 outer] 34.75 0.26
-vwire m1 [stripe MB3 0] [stripe_end MB3 outer] 34.75 0.26
-rect m1 [expr {[stripe MO1 0] - 0.13}] 34.75 [expr {[stripe MB3 0] + 0.13}] 35.01
+riser [stripe_via MFL 1 inner] [expr {[stripe MFL 1] + 0.05}] $t4
+riser [gate_via MFL] [finger MFL] $t3
+set mirror(pb) 20.8
+v3 $mirror(pb) $timing(t1)
+vwire m4 $mirror(pb) $timing(t1) $t3
+v3 $mirror(pb) $t3
 
 # Tracks
 set mirror(vc) $timing(vc)
-set mirror(vref) [finger MO1]
-set mirror(ibias) [finger MB3]
-track $t1 [finger MP1A] [expr {[stripe MP1D 1] + 0.05}]
-track $t2 [expr {[stripe MO1 1] + 0.05}] [expr {[finger MO4] - 0.6}]
-track $t3 [finger MF 1] [expr {[stripe MO4 1] + 0.05}]
-track $t4 [expr {[finger MN1] + 3.0}] [expr {[stripe MP2 1] + 0.05}]
-track $t4 $mirror(vref) $mirror(vref)
-track $t4 $mirror(ibias) $mirror(ibias)
+track $t3 $mirror(pb) [finger MFL]
+track $t4 [expr {[finger MN1] + 3.0}] 72.655
 track $t5 $mirror(vc) [expr {[stripe MN2 1] + 0.05}]
-track $t5 [expr {[stripe MF 2] + 0.05}] 72.8
-set mirror(t3) $t3
 set mirror(t4) $t4
 set mirror(t5) $t5
 set mirror(vdd) $vdd
@@ -540,7 +511,7 @@ proc stack {x y layers} {
   }
 }
 
-# C2 as four units in a square and CC beside it, both bottom plates on VSS
+# C2 as four units in a square, its bottom plate on VSS
 set c2 [expr {$side(C2) + 1.8}]
 set x [expr {0.5 + $c2 + 0.06}]
 set caps [expr {$mirror(vdd) + 2.8}]
@@ -557,22 +528,7 @@ v3 $mirror(vc) $timing(t0)
 v3 $mirror(vc) $mirror(t5)
 rect m5 0 [expr {$y - 0.5}] 1.0 [expr {$y + 0.5}]
 stack 0.4 $y {4 3 2}
-set right [expr {$x + $c2 - 0.3}]
-
-set cc [expr {$side(CC) / 2.0 + 0.6}]
-set x [expr {$right + 1.6 + $cc}]
-set y [expr {$caps + $cc}]
 set above [expr {$caps + 2 * $c2 + 0.36}]
-place CC cap_cmim $x $y w $side(CC) l $side(CC)
-rect m5 [expr {$right - 0.2}] [expr {$caps + 8}] [expr {$x - $cc + 0.2}] [expr {$caps + 10}]
-set yv [expr {$caps - 0.8}]
-top_plate [list [expr {$x - 0.82}] [expr {$yv - 0.7}] [expr {$x + 0.82}] [expr {$y - $cc + 1.0}]] \
-  [list [expr {$x - 0.8}] [expr {$yv - 0.6}] [expr {$x + 1.2}] [expr {$yv + 0.55}]] [list $x $yv]
-set x [expr {$x + 0.7}]
-v4 $x $yv
-vwire m4 $x $mirror(t3) $yv
-v3 $x $mirror(t3)
-set above [expr {max($above, $y + $cc)}]
 
 # C1 and RD beside the latch, D leaving C1 on the right and CMP on the left
 place C1 cap_cmim 5.6 9.5 w $side(C1) l $side(C1)
@@ -682,13 +638,13 @@ divider_end [lindex $xs(B) end] $bottom $divider(vref)
 divider_end [lindex $xs(C) 0] $bottom $divider(vref)
 vwire m1 [lindex $xs(C) end] $top [expr {$top + 3.6}] 0.26
 track $divider(vu) [lindex $xs(B) 0] [lindex $xs(A) end]
-track $divider(vref) [expr {min($timing(vref), [lindex $xs(C) 0])}] [expr {max($mirror(vref), [lindex $xs(B) end])}]
+track $divider(vref) [expr {min($timing(vref), [lindex $xs(C) 0])}] [expr {max($timing(vref), [lindex $xs(B) end])}]
 track $divider(vdd) [lindex $xs(A) 0] 72.655
 foreach y [list [expr {$top + 3.6}] [expr {$bottom - 3.6}]] {
   rect m1 0 [expr {$y - 0.4}] [expr {$xr + 3 * $n * $pitch + 2 * $pitch + 0.5}] [expr {$y + 0.4}]
   ptap 1.0 [expr {$y - 0.3}] [expr {$xr + 3 * $n * $pitch + 2 * $pitch}] [expr {$y + 0.3}]
 }
-foreach {x y} [list $timing(vref) $timing(t1) $mirror(vref) $mirror(t4)] {
+foreach {x y} [list $timing(vref) $timing(t1)] {
   v3 $x $divider(vref)
   vwire m4 $x $y $divider(vref)
   v3 $x $y
@@ -704,7 +660,7 @@ v2 72.4 $divider(vdd)
 label_port VSS metal2 0 0 0.8 0.8
 label_port VDD metal2 72.0 0 72.8 0.8
 label_port IBIAS metal3 72.2 [expr {25.4 - 0.1}] 72.8 [expr {25.4 + 0.1}]
-label_port RMONO metal3 72.2 [expr {$mirror(t5) - 0.1}] 72.8 [expr {$mirror(t5) + 0.1}]
+label_port IDIS metal3 72.2 [expr {$mirror(t4) - 0.1}] 72.8 [expr {$mirror(t4) + 0.1}]
 # GATE, RESET_N, ARM and KEEP leave the logic downwards, RST and Q cross to the timing block.
 foreach {name x} [list GATE $logic(gate) RESET_N $logic(reset) ARM [finger PN2] KEEP [finger PN3]] {
   track 8.4 $x $x
@@ -717,5 +673,3 @@ foreach y [list 8.4 $timing(t3)] {v3 $timing(rst) $y}
 vwire m4 $timing(rst) 8.4 $timing(t3)
 foreach y [list 6.9 $timing(t4)] {v3 $timing(q) $y}
 vwire m4 $timing(q) 6.9 $timing(t4)
-foreach y [list 25.4 $mirror(t4)] {v3 $mirror(ibias) $y}
-vwire m4 $mirror(ibias) 25.4 $mirror(t4)

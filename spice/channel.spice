@@ -1,12 +1,12 @@
 * Apugate channel: the levels above the leaf cells
 
-.subckt channel_core IN VTH VCM RMONO OUT gate_n keep sample arm read_trig VDD VDDD VSS
+.subckt channel_core IN VTH VCM IDIS IB_REF OUT gate_n keep sample arm read_trig VDD VDDD VSS DVSS
 
 * ANALOG PATH
-xbias VDD VSS ib_cmp ib_mono ib_int ib_sh bias
+xbias VDD VSS ib_cmp ib_mono ib_int ib_sh IB_REF bias
 xdivider IN sum VCM VSS divider
 xcomparator VDD VSS ib_cmp VTH IN read_trig_hv cmp comparator
-xmonostable VDD VSS ib_mono cmp RMONO arm_hv keep_hv gate reset_n monostable
+xmonostable VDD VSS ib_mono cmp IDIS arm_hv keep_hv gate reset_n monostable
 xintegrator VDD VSS ib_int VCM sum reset_n int integrator
 xsample_hold VDD VSS ib_sh int sample_hv OUT sample_hold
 
@@ -14,12 +14,13 @@ xsample_hold VDD VSS ib_sh int sample_hv OUT sample_hold
 * Estimated at 0.1 fF/um of Metal2 over field. IN runs 300 um from the pad past the divider to the
 * comparator; OUT runs 300 um to its pad; the sequencer's nets run 200 um across the logic. The drawn
 * comparator and monostable carry their own wiring in their extraction, and these nets join them to the
-* next blocks: CMP 200 um, GATE and RESET_N 300 um each.
+* next blocks: CMP 200 um, GATE and RESET_N 300 um each. IDIS runs 300 um from the gate reference.
 xwire_in IN VSS cparasitic C=30f
 xwire_out OUT VSS cparasitic C=30f
 xwire_cmp cmp VSS cparasitic C=20f
 xwire_gate_hv gate VSS cparasitic C=30f
 xwire_reset reset_n VSS cparasitic C=30f
+xwire_idis IDIS VSS cparasitic C=30f
 xwire_gate gate_n VSS cparasitic C=20f
 xwire_keep keep VSS cparasitic C=20f
 xwire_sample sample VSS cparasitic C=20f
@@ -36,7 +37,11 @@ xup_read_trig VDD VDDD VSS read_trig read_trig_hv level_up
 .ends channel_core
 
 .subckt channel IN VTH VCM RMONO OUT CLK RST_N STROBE READ_REQ CLEAR HIT PEDESTAL VDD VDDD VSS
-xcore IN VTH VCM RMONO OUT gate_n keep sample arm read_trig VDD VDDD VSS channel_core
+xcore IN VTH VCM idis ib_ref OUT gate_n keep sample arm read_trig VDD VDDD VSS VSS channel_core
+
+* GATE REFERENCE
+* One reference, fed from the core's bias, with its two spare outputs on VSS.
+xreference VDD VSS ib_ref RMONO idis VSS VSS gate_reference
 
 * SEQUENCER
 * The RTL runs in Icarus under d_cosim. The bridges stand for the routed sequencer's clock tree, input

@@ -10,6 +10,7 @@ C {opin.sym} -400 -820 0 0 {name=p3 lab=IB_CMP}
 C {opin.sym} -400 -780 0 0 {name=p4 lab=IB_MONO}
 C {opin.sym} -400 -740 0 0 {name=p5 lab=IB_INT}
 C {opin.sym} -400 -700 0 0 {name=p6 lab=IB_SH}
+C {opin.sym} -400 -660 0 0 {name=p7 lab=IB_REF}
 T {BETA MULTIPLIER CORE} -100 -960 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -800 0 0 {name=MP1 w=16u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 ad=5.44p as=5.44p pd=32.68u ps=32.68u
@@ -177,7 +178,27 @@ C {sg13g2_pr/cap_cpara.sym} 3000 -300 0 0 {name=CW4 model=cparasitic C=50f spice
 C {lab_pin.sym} 3000 -330 0 0 {name=l81 sig_type=std_logic lab=IB_SH}
 C {lab_pin.sym} 3000 -270 0 0 {name=l82 sig_type=std_logic lab=VSS}
 T {as CW1} 3130 -310 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 0 100 0 0 {name=CW5 model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3400 -800 0 0 {name=MO5a w=16u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+ad=5.44p as=5.44p pd=32.68u ps=32.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 3420 -830 0 0 {name=n901 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3420 -770 0 0 {name=n902 sig_type=std_logic lab=IB_REF}
+C {lab_pin.sym} 3380 -800 0 0 {name=n903 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 3420 -800 0 0 {name=n904 sig_type=std_logic lab=VDD}
+T {10 uA for the gate reference, none with IB_REF on VDD} 3440 -760 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3400 -600 0 0 {name=MO5b w=16u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+ad=5.44p as=5.44p pd=32.68u ps=32.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 3420 -630 0 0 {name=n905 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3420 -570 0 0 {name=n906 sig_type=std_logic lab=IB_REF}
+C {lab_pin.sym} 3380 -600 0 0 {name=n907 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 3420 -600 0 0 {name=n908 sig_type=std_logic lab=VDD}
+T {unit of the 10 uA output} 3440 -560 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 3400 -300 0 0 {name=CW6 model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 3400 -330 0 0 {name=n909 sig_type=std_logic lab=IB_REF}
+C {lab_pin.sym} 3400 -270 0 0 {name=n910 sig_type=std_logic lab=VSS}
+T {as CW1} 3530 -310 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 0 100 0 0 {name=CW5 model=cparasitic C=25f spiceprefix=X}
 C {lab_pin.sym} 0 70 0 0 {name=l83 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 0 130 0 0 {name=l84 sig_type=std_logic lab=VSS}
-T {PG spans the core and the eight output units, about 200 um} 130 90 0 0 0.15 0.15 {}
+T {PG spans the core and the ten output units, about 250 um} 130 90 0 0 0.15 0.15 {}

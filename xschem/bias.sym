@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -50 80 -50 {}
-L 4 -80 50 80 50 {}
-L 4 -80 -50 -80 50 {}
-L 4 80 -50 80 50 {}
+L 4 -80 70 80 70 {}
+L 4 -80 -50 -80 70 {}
+L 4 80 -50 80 70 {}
 B 5 -102.5 -32.5 -97.5 -27.5 {name=VDD dir=inout}
 L 4 -100 -30 -80 -30 {}
 T {VDD} -75 -36 0 0 0.2 0.2 {}
@@ -29,5 +29,8 @@ T {IB_INT} 75 4 0 1 0.2 0.2 {}
 B 5 97.5 27.5 102.5 32.5 {name=IB_SH dir=out}
 L 4 80 30 100 30 {}
 T {IB_SH} 75 24 0 1 0.2 0.2 {}
-T {@symname} 0 55 0 0 0.2 0.2 {hcenter=true}
+B 5 97.5 47.5 102.5 52.5 {name=IB_REF dir=out}
+L 4 80 50 100 50 {}
+T {IB_REF} 75 44 0 1 0.2 0.2 {}
+T {@symname} 0 75 0 0 0.2 0.2 {hcenter=true}
 T {@name} 0 -70 0 0 0.2 0.2 {hcenter=true}

@@ -8,7 +8,7 @@ C {iopin.sym} -400 -600 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -560 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -520 0 0 {name=p3 lab=IBIAS}
 C {ipin.sym} -400 -480 0 0 {name=p4 lab=CMP}
-C {iopin.sym} -400 -440 0 0 {name=p5 lab=RMONO}
+C {ipin.sym} -400 -440 0 0 {name=p5 lab=IDIS}
 C {ipin.sym} -400 -400 0 0 {name=p6 lab=ARM}
 C {ipin.sym} -400 -360 0 0 {name=p7 lab=KEEP}
 C {opin.sym} -400 -320 0 0 {name=p8 lab=GATE}
@@ -37,15 +37,7 @@ C {lab_pin.sym} 820 -30 0 0 {name=l9 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 30 0 0 {name=l10 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 780 0 0 0 {name=l11 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 820 0 0 0 {name=l12 sig_type=std_logic lab=VDD}
-T {PMOS diode for the timing comparator} 840 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=MB3 w=0.4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-ad=0.136p as=0.136p pd=1.48u ps=1.48u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 1220 -30 0 0 {name=l13 sig_type=std_logic lab=OT}
-C {lab_pin.sym} 1220 30 0 0 {name=l14 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1180 0 0 0 {name=l15 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 1220 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {1 uA tail, a slow amplifier for a stable loop} 1240 40 0 0 0.15 0.15 {}
+T {PMOS diode for the timing comparator and the floor} 840 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 0 0 0 {name=MB4A w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
@@ -121,7 +113,7 @@ T {SUPPLY DIVIDER} 0 480 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=RU1A w=1e-6 l=35e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 570 0 0 {name=ls1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 0 630 0 0 {name=ls2 sig_type=std_logic lab=U1_1}
-T {RU1, three matched 100 kOhm resistors, VREF = VDD/3 sets both k1 and k2} 40 640 0 0 0.15 0.15 {}
+T {RU1, three matched 100 kOhm resistors, VREF = VDD/3 as in the gate reference, so the supply cancels} 40 640 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 400 600 0 0 {name=RU1B w=1e-6 l=35e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 570 0 0 {name=ls3 sig_type=std_logic lab=U1_1}
 C {lab_pin.sym} 400 630 0 0 {name=ls4 sig_type=std_logic lab=U1_2}
@@ -221,102 +213,29 @@ C {lab_pin.sym} 2800 1530 0 0 {name=ls64 sig_type=std_logic lab=U3_10}
 C {sg13g2_pr/rppd.sym} 0 1800 0 0 {name=RU3K w=1e-6 l=35e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1770 0 0 {name=ls65 sig_type=std_logic lab=U3_10}
 C {lab_pin.sym} 0 1830 0 0 {name=ls66 sig_type=std_logic lab=VSS}
-T {RMONO CURRENT} 0 1980 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2100 0 0 {name=MO1 w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-ad=1.36p as=1.36p pd=8.68u ps=8.68u
+T {DISCHARGE CURRENT} 0 1980 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 2400 0 0 {name=MFL w=0.5u l=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+ad=0.17p as=0.17p pd=1.68u ps=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 20 2070 0 0 {name=l63 sig_type=std_logic lab=OD}
-C {lab_pin.sym} 20 2130 0 0 {name=l64 sig_type=std_logic lab=OT}
-C {lab_pin.sym} -20 2100 0 0 {name=l65 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} 20 2100 0 0 {name=l66 sig_type=std_logic lab=VSS}
-T {amplifier forces VREF onto RMONO} 40 2140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 2100 0 0 {name=MO2 w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-ad=1.36p as=1.36p pd=8.68u ps=8.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 420 2070 0 0 {name=l67 sig_type=std_logic lab=G}
-C {lab_pin.sym} 420 2130 0 0 {name=l68 sig_type=std_logic lab=OT}
-C {lab_pin.sym} 380 2100 0 0 {name=l69 sig_type=std_logic lab=RMONO}
-C {lab_pin.sym} 420 2100 0 0 {name=l70 sig_type=std_logic lab=VSS}
-T {matched to MO1, 8 um2 for 0.3 % of k1} 440 2140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 2100 0 0 {name=MO3 w=2u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-ad=0.68p as=0.68p pd=4.68u ps=4.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 820 2070 0 0 {name=l71 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 820 2130 0 0 {name=l72 sig_type=std_logic lab=OD}
-C {lab_pin.sym} 780 2100 0 0 {name=l73 sig_type=std_logic lab=OD}
-C {lab_pin.sym} 820 2100 0 0 {name=l74 sig_type=std_logic lab=VDD}
-T {mirror load} 840 2140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 2100 0 0 {name=MO4 w=2u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-ad=0.68p as=0.68p pd=4.68u ps=4.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 1220 2070 0 0 {name=l75 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1220 2130 0 0 {name=l76 sig_type=std_logic lab=G}
-C {lab_pin.sym} 1180 2100 0 0 {name=l77 sig_type=std_logic lab=OD}
-C {lab_pin.sym} 1220 2100 0 0 {name=l78 sig_type=std_logic lab=VDD}
-T {matched to MO3} 1240 2140 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 2100 0 0 {name=CC model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1600 2070 0 0 {name=l79 sig_type=std_logic lab=G}
-C {lab_pin.sym} 1600 2130 0 0 {name=l80 sig_type=std_logic lab=VSS}
-T {1 pF dominant pole, stable with 5 pF on the pin} 1640 2140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 2100 0 0 {name=MF w=10u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-ad=3.4p as=3.4p pd=20.68u ps=20.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 2020 2070 0 0 {name=l81 sig_type=std_logic lab=DP}
-C {lab_pin.sym} 2020 2130 0 0 {name=l82 sig_type=std_logic lab=RMONO}
-C {lab_pin.sym} 1980 2100 0 0 {name=l83 sig_type=std_logic lab=G}
-C {lab_pin.sym} 2020 2100 0 0 {name=l84 sig_type=std_logic lab=VSS}
-T {follower keeps the pin at low impedance} 2040 2140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 2100 0 0 {name=MP1A w=4u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-ad=1.36p as=1.36p pd=8.68u ps=8.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 2420 2070 0 0 {name=l85 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2420 2130 0 0 {name=l86 sig_type=std_logic lab=DP}
-C {lab_pin.sym} 2380 2100 0 0 {name=l87 sig_type=std_logic lab=DP}
-C {lab_pin.sym} 2420 2100 0 0 {name=l88 sig_type=std_logic lab=VDD}
-T {four units carry the 11 uA of RMONO} 2440 2140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2800 2100 0 0 {name=MP1B w=4u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-ad=1.36p as=1.36p pd=8.68u ps=8.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 2820 2070 0 0 {name=l89 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2820 2130 0 0 {name=l90 sig_type=std_logic lab=DP}
-C {lab_pin.sym} 2780 2100 0 0 {name=l91 sig_type=std_logic lab=DP}
-C {lab_pin.sym} 2820 2100 0 0 {name=l92 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2400 0 0 {name=MP1C w=4u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-ad=1.36p as=1.36p pd=8.68u ps=8.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 20 2370 0 0 {name=l93 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 2430 0 0 {name=l94 sig_type=std_logic lab=DP}
-C {lab_pin.sym} -20 2400 0 0 {name=l95 sig_type=std_logic lab=DP}
-C {lab_pin.sym} 20 2400 0 0 {name=l96 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 2400 0 0 {name=MP1D w=4u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-ad=1.36p as=1.36p pd=8.68u ps=8.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 420 2370 0 0 {name=l97 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 420 2430 0 0 {name=l98 sig_type=std_logic lab=DP}
-C {lab_pin.sym} 380 2400 0 0 {name=l99 sig_type=std_logic lab=DP}
-C {lab_pin.sym} 420 2400 0 0 {name=l100 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 2400 0 0 {name=MP2 w=4u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-ad=1.36p as=1.36p pd=8.68u ps=8.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 820 2370 0 0 {name=l101 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 820 2430 0 0 {name=l102 sig_type=std_logic lab=DN}
-C {lab_pin.sym} 780 2400 0 0 {name=l103 sig_type=std_logic lab=DP}
-C {lab_pin.sym} 820 2400 0 0 {name=l104 sig_type=std_logic lab=VDD}
-T {one unit, a quarter of the RMONO current, 32 um2 for 0.3 %} 840 2440 0 0 0.15 0.15 {}
+C {lab_pin.sym} 820 2370 0 0 {name=n901 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 2430 0 0 {name=n902 sig_type=std_logic lab=IDIS}
+C {lab_pin.sym} 780 2400 0 0 {name=n903 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 820 2400 0 0 {name=n904 sig_type=std_logic lab=VDD}
+T {floor of 1 % of IDIS from PB, ends a gate within 200 us with no IDIS} 840 2440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2400 0 0 {name=MN1 w=2u l=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 1220 2370 0 0 {name=l105 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 1220 2370 0 0 {name=l105 sig_type=std_logic lab=IDIS}
 C {lab_pin.sym} 1220 2430 0 0 {name=l106 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1180 2400 0 0 {name=l107 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 1180 2400 0 0 {name=l107 sig_type=std_logic lab=IDIS}
 C {lab_pin.sym} 1220 2400 0 0 {name=l108 sig_type=std_logic lab=VSS}
-T {long for matching, 0.4 % per device} 1240 2440 0 0 0.15 0.15 {}
+T {IDIS from the gate reference, long for matching, 0.4 % per device} 1240 2440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 2400 0 0 {name=MN2 w=2u l=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1620 2370 0 0 {name=l109 sig_type=std_logic lab=VC}
 C {lab_pin.sym} 1620 2430 0 0 {name=l110 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1580 2400 0 0 {name=l111 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 1580 2400 0 0 {name=l111 sig_type=std_logic lab=IDIS}
 C {lab_pin.sym} 1620 2400 0 0 {name=l112 sig_type=std_logic lab=VSS}
 T {discharges C2, long so the current holds as VC falls} 1640 2440 0 0 0.15 0.15 {}
 T {TIMING} 0 2580 0 0 0.3 0.3 {}
@@ -703,3 +622,4 @@ C {lab_pin.sym} 420 5130 0 0 {name=l288 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 380 5100 0 0 {name=l289 sig_type=std_logic lab=RNI}
 C {lab_pin.sym} 420 5100 0 0 {name=l290 sig_type=std_logic lab=VDD}
 T {series PMOS of the NOR} 440 5140 0 0 0.15 0.15 {}
+

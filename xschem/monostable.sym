@@ -23,9 +23,9 @@ T {IBIAS} -75 -46 0 0 0.2 0.2 {}
 B 5 -102.5 -22.5 -97.5 -17.5 {name=CMP dir=in}
 L 4 -100 -20 -80 -20 {}
 T {CMP} -75 -26 0 0 0.2 0.2 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=RMONO dir=inout}
+B 5 -102.5 -2.5 -97.5 2.5 {name=IDIS dir=in}
 L 4 -100 0 -80 0 {}
-T {RMONO} -75 -6 0 0 0.2 0.2 {}
+T {IDIS} -75 -6 0 0 0.2 0.2 {}
 B 5 -102.5 17.5 -97.5 22.5 {name=ARM dir=in}
 L 4 -100 20 -80 20 {}
 T {ARM} -75 14 0 0 0.2 0.2 {}

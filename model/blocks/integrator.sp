@@ -3,7 +3,7 @@ Apugate integrator feedback capacitance and reset switch, for the channel model
 * SUPPLY AND BIAS
 vsupply vdd_source 0 {vdd}
 rsupply vdd_source VDD 1
-xbias VDD 0 ib_cmp ib_mono IB_INT IB_SH bias
+xbias VDD 0 ib_cmp ib_mono IB_INT IB_SH VDD bias
 rcmp ib_cmp 0 10k
 rmono ib_mono 0 10k
 vreference vcm_source 0 1.2
