@@ -20,9 +20,9 @@ cpin RMONO 0 5p
 
 .control
 op
-let current_a = -i(vload_a) * 1e6
-let current_b = -i(vload_b) * 1e6
-let current_c = -i(vload_c) * 1e6
+let current_a = i(vload_a) * 1e6
+let current_b = i(vload_b) * 1e6
+let current_c = i(vload_c) * 1e6
 let mean = (current_a + current_b + current_c) / 3
 * Each output carries a quarter of the RMONO current, VDD/3 over 100 kOhm.
 let expected = $&vdd / 3 / 100e3 / 4 * 1e6
