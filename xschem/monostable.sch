@@ -221,7 +221,7 @@ C {lab_pin.sym} 820 2370 0 0 {name=n901 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 2430 0 0 {name=n902 sig_type=std_logic lab=IDIS}
 C {lab_pin.sym} 780 2400 0 0 {name=n903 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 820 2400 0 0 {name=n904 sig_type=std_logic lab=VDD}
-T {floor of 1 % of IDIS from PB, ends a gate within 200 us with no IDIS} 840 2440 0 0 0.15 0.15 {}
+T {1/160 of the W/L of MB2, a floor of about 1 % of IDIS that ends a gate within 200 us with no IDIS} 840 2440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2400 0 0 {name=MN1 w=2u l=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
