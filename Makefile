@@ -71,7 +71,7 @@ $(BUILD)/layout/%.spice: $(BUILD)/layout/%.gds $(BUILD)/xschem/%.spice layout/dr
 	signoff extract signoff/core.toml $*
 	$(PYTHON_EXE) layout/drop_floating.py $(BUILD)/extracted/$*.spice $@
 
-# doc/layout.png is a copy of this picture, and doc/CELL.png of each cell's own.
+# doc/layout.png is a copy of this picture, and doc/monostable.png and doc/gate_reference.png of those cells' own.
 $(BUILD)/layout/layout.png: $(LAYOUTS) layout/plot_layout.py
 	$(PYTHON_EXE) layout/plot_layout.py $(LAYOUTS) $@
 
