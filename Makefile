@@ -35,17 +35,21 @@ $(BUILD)/xschem/comparator_schematic.spice: $(BUILD)/xschem/comparator.spice
 	@grep -q '^\.subckt comparator_schematic ' $@ || { echo "Error: $@ has no .subckt comparator_schematic"; rm -f $@; exit 1; }
 
 # RTL
-rtl: $(BUILD)/rtl/sequencer.vvp
+rtl: $(BUILD)/rtl/sequencer.vvp $(BUILD)/rtl/tile_sequencer.vvp
 
 $(BUILD)/rtl/sequencer.vvp: rtl/sequencer_cosim.sv rtl/sequencer.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $^
 
+$(BUILD)/rtl/tile_sequencer.vvp: rtl/tile_sequencer_cosim.sv rtl/tile_sequencer.sv rtl/sequencer.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $^
+
 # FLOW
-# The sequencer through the stock OpenROAD flow in build/flow, and from its result in one run both the
-# channel's bridges (spice/sequencer_edges.spice) and the driven benches' edges (spice/sequencer_timing.spice).
-# Both are committed, so the channel benches do not wait for the flow. edges.py runs the flow itself, so
-# edges does not depend on flow.
+# The sequencer through the stock OpenROAD flow in build/flow, and from its result in one run the bridges
+# (spice/sequencer_edges.spice), the driven benches' edges (spice/sequencer_timing.spice) and each
+# sequencer's supply charge for the tile benches (spice/sequencer_supply.spice). They are committed, so the
+# channel benches do not wait for the flow. edges.py runs the flow itself, so edges does not depend on flow.
 .PHONY: flow edges
 flow:
 	flow/run.sh

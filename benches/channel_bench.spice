@@ -22,7 +22,7 @@ cout OUT 0 15p
 
 * CHANNEL
 xboard anode IN board
-xchannel IN VTH VCM RMONO OUT CLK RST_N STROBE READ_REQ CLEAR HIT PEDESTAL VDD VDDD 0 channel
+xchannel IN VTH VCM RMONO OUT CLK RST_N STROBE READ_REQ CLEAR HIT PEDESTAL GATE_FAULT VDD VDDD 0 channel
 xclk_driver clk_source CLK clock_driver
 xrst_driver rst_source RST_N logic_driver
 xstrobe_driver strobe_source STROBE logic_driver
@@ -30,4 +30,5 @@ xread_driver read_source READ_REQ logic_driver
 xclear_driver clear_source CLEAR logic_driver
 chit HIT 0 5f
 cpedestal PEDESTAL 0 5f
+cgate_fault GATE_FAULT 0 5f
 vrst rst_source 0 pwl(0 0 50n 0 51n {vddd})

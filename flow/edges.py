@@ -1,17 +1,19 @@
 import json
+import math
 import os
 import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from sequencer_flow import LIBERTY, ROOT, WORK, Failure, read, run_flow, session  # noqa: E402
+from sequencer_flow import LIBERTY, PERIOD_NS, ROOT, WORK, Failure, read, run_flow, session  # noqa: E402
 
 INPUTS = ["rst_n", "gate_n", "strobe", "read_req", "clear"]
-OUTPUTS = ["keep", "sample", "arm", "read_trig", "hit", "pedestal"]
+OUTPUTS = ["keep", "sample", "arm", "read_trig", "hit", "pedestal", "gate_fault"]
 DRIVEN = ["keep", "sample", "arm", "read_trig"]
 TARGET = ROOT / "spice" / "sequencer_edges.spice"
 TIMING = ROOT / "spice" / "sequencer_timing.spice"
+SUPPLY = ROOT / "spice" / "sequencer_supply.spice"
 COMMAND = "python3 flow/edges.py"
 COSIM_DELAY_PS = 300
 THRESHOLD = "in_low={0.5*vddd-0.01} in_high={0.5*vddd+0.01}"
@@ -20,27 +22,55 @@ LEVELS = "out_low=0 out_high={vddd} out_undef={0.5*vddd}"
 
 
 # PARSING
+def liberty_attribute(liberty, name, default=None):
+    """A library attribute that the Liberty gives once, or with one value wherever it repeats."""
+    found = re.findall(rf"^\s*{name}\s*:\s*([0-9.eE+-]+)\s*;", liberty, re.MULTILINE)
+    if not found:
+        if default is None:
+            raise Failure(f"the Liberty has no {name}")
+        return default
+    if len(set(found)) != 1:
+        raise Failure(f"the Liberty gives {name} more than one value")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise Failure(f"the Liberty's {name} is not a number: {found[0]!r}") from None
+
+
 def slew_swing(liberty):
     """Share of the full swing that Liberty's transitions span, rising and falling, with its slew derate."""
-    def attribute(name, default=None):
-        found = re.findall(rf"^\s*{name}\s*:\s*([0-9.eE+-]+)\s*;", liberty, re.MULTILINE)
-        if not found:
-            if default is None:
-                raise Failure(f"the Liberty has no {name}")
-            return default
-        if len(set(found)) != 1:
-            raise Failure(f"the Liberty gives {name} more than one value")
-        return float(found[0])
-
-    derate = attribute("slew_derate_from_library", 1.0)
+    derate = liberty_attribute(liberty, "slew_derate_from_library", 1.0)
     swing = {}
     for edge in ("rise", "fall"):
-        lower = attribute(f"slew_lower_threshold_pct_{edge}")
-        upper = attribute(f"slew_upper_threshold_pct_{edge}")
+        lower = liberty_attribute(liberty, f"slew_lower_threshold_pct_{edge}")
+        upper = liberty_attribute(liberty, f"slew_upper_threshold_pct_{edge}")
         if not 0 <= lower < upper <= 100:
             raise Failure(f"the Liberty's {edge} slew thresholds are {lower} and {upper}")
         swing[edge] = (upper - lower) / 100 / derate
     return swing
+
+
+POWER_TOTAL = re.compile(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+100\.0%$")
+
+
+def power_total(report):
+    """Internal, switching, leakage and total power in watts, from the Total line of report_power."""
+    lines = [line.strip() for line in report.splitlines()]
+    if not any(line.split()[:5] == ["Group", "Internal", "Switching", "Leakage", "Total"] for line in lines if line):
+        raise Failure("the power report has no header")
+    totals = [POWER_TOTAL.match(line) for line in lines if line.startswith("Total")]
+    if len(totals) != 1 or not totals[0]:
+        raise Failure("the power report has no single Total line of four figures")
+    try:
+        internal, switching, leakage, total = (float(value) for value in totals[0].groups())
+    except ValueError:
+        raise Failure(f"the power report's Total line is garbled: {totals[0].group(0)!r}") from None
+    values = {"internal": internal, "switching": switching, "leakage": leakage, "total": total}
+    if not all(math.isfinite(value) and value >= 0 for value in values.values()):
+        raise Failure(f"the power report's Total line is not a set of powers: {totals[0].group(0)!r}")
+    if abs(internal + switching + leakage - total) > 1e-3 * total + 1e-12:
+        raise Failure(f"the power report's parts do not add up to its total: {totals[0].group(0)!r}")
+    return values
 
 
 def first_path(reports, key):
@@ -132,6 +162,9 @@ def models(found, command):
         "* the shim printed time reversal errors at every gate edge.",
         f'.model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"] '
         f"delay={COSIM_DELAY_PS}p",
+        "* The tile's three sequencers run under one d_cosim with the same delay and take the same bridges.",
+        f'.model tile_sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/tile_sequencer.vvp"] '
+        f"delay={COSIM_DELAY_PS}p",
         "",
         "* INPUTS",
         "* The clock's bridge reads 0 up to half of VDDD and 1 above it. A band between would read X there, and",
@@ -187,6 +220,90 @@ def timing(found, command):
     return lines
 
 
+# SUPPLY
+def supply(reports, found, swing, voltage):
+    """Charge per clock edge and per output toggle from the power reports, with their pulses' widths."""
+    activity = reports.get("toggle_activity")
+    if isinstance(activity, bool) or not isinstance(activity, (int, float)) or not 0 < activity <= 2:
+        raise Failure(f"the toggle activity is {activity!r}")
+    if not 0 < voltage < 5:
+        raise Failure(f"the supply is {voltage} V")
+    period = PERIOD_NS * 1e-9
+    if "power idle" not in reports or not isinstance(reports["power idle"], str):
+        raise Failure("no power report for the idle design")
+    idle = power_total(reports["power idle"])
+    dynamic = idle["total"] - idle["leakage"]
+    if dynamic <= 0:
+        raise Failure("the clock draws no power")
+
+    # The tree switches from the clock port's edge until the latest register's clock ramp ends.
+    sinks = reports.get("clock_sinks")
+    latest = reports.get("latest_clock_arrival_ns")
+    slew = reports.get("latest_clock_slew_ns")
+    for name, value in (("clock_sinks", sinks), ("latest_clock_arrival_ns", latest), ("latest_clock_slew_ns", slew)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < PERIOD_NS * 1e3:
+            raise Failure(f"{name} is {value!r}")
+    if latest < reports["clock_arrival_ns"]:
+        raise Failure("the latest clock arrival comes before the mean one")
+    values = {
+        "clock_charge": dynamic * period / voltage / 2,
+        "clock_width": (latest + slew / swing["rise"] / 2) * 1e-9,
+        "leakage_current": idle["leakage"] / voltage,
+        "idle_power": idle["total"],
+        "toggles": {},
+    }
+
+    # A toggle's current flows from the registers' clock edge until the port's ramp ends.
+    clock = reports["clock_arrival_ns"] * 1e-9
+    for port in OUTPUTS:
+        entry = reports.get(f"power {port}")
+        if not isinstance(entry, dict) or not isinstance(entry.get("report"), str):
+            raise Failure(f"no power report for {port}")
+        pins = entry.get("pins")
+        if not isinstance(pins, list) or not pins or len({str(pin).rpartition("/")[0] for pin in pins}) != 1:
+            raise Failure(f"{port} is not driven from one register: {pins!r}")
+        extra = power_total(entry["report"])["total"] - idle["total"]
+        if extra <= 0:
+            raise Failure(f"{port}'s toggles draw no power")
+        edge = found["outputs"][port]
+        end = max(edge["rise_arrival"] + edge["rise_ramp"] * 1e-12 / 2, edge["fall_arrival"] + edge["fall_ramp"] * 1e-12 / 2)
+        values["toggles"][port] = {"register": pins[0].rpartition("/")[0], "charge": extra * period / activity / voltage,
+                                   "width": end - clock}
+    return values
+
+
+def engineering(value):
+    return f"{value:.4g}"
+
+
+def supply_lines(values, command):
+    """The lines of the supply file."""
+    lines = [
+        f"* Generated by {command} from the routed sequencer's power report at the typical corner. Do not edit.",
+        "* The charge that one sequencer draws from VDDD and returns to DVSS. The clock's comes from report_power",
+        "* with every input still, less leakage, split evenly between the rising and the falling edge. Its",
+        "* pulse starts at CLK's edge and lasts until the latest register's clock ramp ends. Each output's",
+        "* charge is what its register adds when it toggles, with its fanout and the port's 23 fF, and its",
+        "* pulse starts at the registers' clock edge and lasts until the port's ramp ends. Charges are in",
+        "* coulombs, widths in seconds.",
+        f".param sequencer_clock_charge={engineering(values['clock_charge'])}",
+        f".param sequencer_clock_width={engineering(values['clock_width'])}",
+    ]
+    for port in OUTPUTS:
+        toggle = values["toggles"][port]
+        lines += [
+            f"* {port} from {toggle['register']}",
+            f".param sequencer_{port}_charge={engineering(toggle['charge'])}",
+            f".param sequencer_{port}_width={engineering(toggle['width'])}",
+        ]
+    lines += [
+        "* Leakage flows all the time, and the idle power is the clock's and the leakage together.",
+        f".param sequencer_leakage_current={engineering(values['leakage_current'])}",
+        f".param sequencer_idle_power={engineering(values['idle_power'])}",
+    ]
+    return lines
+
+
 # RUN
 def main():
     run_flow()
@@ -197,9 +314,12 @@ def main():
         reports = json.loads(read(paths))
     except json.JSONDecodeError as error:
         raise Failure(f"{paths} is not JSON: {error}") from None
-    liberty = Path(os.environ["FLOW_HOME"]) / "platforms" / "ihp-sg13g2" / "lib" / LIBERTY["typ"]
-    found = edges(reports, slew_swing(read(liberty)))
-    for target, lines in ((TARGET, models(found, COMMAND)), (TIMING, timing(found, COMMAND))):
+    liberty = read(Path(os.environ["FLOW_HOME"]) / "platforms" / "ihp-sg13g2" / "lib" / LIBERTY["typ"])
+    swing = slew_swing(liberty)
+    found = edges(reports, swing)
+    charges = supply(reports, found, swing, liberty_attribute(liberty, "nom_voltage"))
+    files = ((TARGET, models(found, COMMAND)), (TIMING, timing(found, COMMAND)), (SUPPLY, supply_lines(charges, COMMAND)))
+    for target, lines in files:
         target.write_text("\n".join(lines) + "\n")
         print(f"edges: wrote {target.relative_to(ROOT)}")
 

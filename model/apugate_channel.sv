@@ -41,6 +41,7 @@ module apugate_channel #(
     input  logic strobe,
     input  logic read_req,
     input  logic clear,
+    input  logic tile_busy,     // some channel of the tile is busy; a lone channel ties it to busy
     input  logic anode_event,   // a PMT event of anode_charge starts on each rising edge
     input  real  anode_charge,  // C
     output real  out,           // V
@@ -52,7 +53,9 @@ module apugate_channel #(
     output logic reset,         // reset switch closed
     output logic sample,
     output logic keep,
-    output logic arm
+    output logic arm,
+    output logic gate_fault,
+    output logic busy
 );
 
     localparam real PI = 3.14159265358979;
@@ -63,8 +66,8 @@ module apugate_channel #(
     logic read_trig;
 
     sequencer #(.PEDESTAL_DELAY(PEDESTAL_DELAY)) sequencer (
-        .clk, .rst_n, .gate_n(~gate), .strobe, .read_req, .clear,
-        .keep, .sample, .arm, .read_trig, .hit, .pedestal
+        .clk, .rst_n, .gate_n(~gate), .strobe, .read_req, .clear, .tile_busy,
+        .keep, .sample, .arm, .read_trig, .hit, .pedestal, .gate_fault, .busy
     );
 
     // PMT EVENTS

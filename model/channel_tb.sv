@@ -17,7 +17,10 @@ module channel_tb #(
     logic anode_event = 1'b0;
     real anode_charge = 0.0;
     real out, integrator, input_node;
-    logic hit, pedestal, gate, reset, sample, keep, arm;
+    logic hit, pedestal, gate, reset, sample, keep, arm, gate_fault, busy;
+    logic tile_busy;
+
+    assign tile_busy = busy;
 
     apugate_channel #(
         .R1(R1), .R2(R2),

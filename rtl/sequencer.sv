@@ -9,7 +9,8 @@ module sequencer #(
     parameter int READ_WAIT      = 40,  // gate low this long before READ_TRIG, beyond ARM and the hold-off
     parameter int TRIG_CYCLES    = 2,
     parameter int TRIG_TIMEOUT   = 4,
-    parameter int TRACK_CYCLES   = 40   // first track after reset, from an empty hold capacitor
+    parameter int TRACK_CYCLES   = 40,  // first track after reset, from an empty hold capacitor
+    parameter int GATE_LIMIT     = 100  // longest legal gate, 2.5 us; a strobe on an older gate is a fault
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -17,12 +18,15 @@ module sequencer #(
     input  logic strobe,    // experiment trigger, asynchronous, at least 30 ns wide
     input  logic read_req,  // pedestal request, asynchronous level
     input  logic clear,     // readout done, asynchronous, acts on its rising edge
+    input  logic tile_busy, // some channel of the tile is busy, this one included; synchronous
     output logic keep,
     output logic sample,
     output logic arm,
     output logic read_trig,
     output logic hit,
-    output logic pedestal
+    output logic pedestal,
+    output logic gate_fault,
+    output logic busy       // from a taken strobe or READ_TRIG until CLEAR or the dropped request
 );
 
     // RESET SYNCHRONISER
@@ -85,6 +89,20 @@ module sequencer #(
     assign gate_settled    = !gate || open_age >= 6'(GATE_SETTLE - 1);
     assign channel_rearmed = !gate && closed_age == 6'(READ_WAIT);
 
+    // GATE LIMIT
+    // A gate that stays open past the longest legal gate has lost its discharge current (RMONO open), and
+    // its integrator ramps on the offset, so a strobe that finds it is refused and flagged instead.
+    localparam int LIMIT_BITS = $clog2(GATE_LIMIT + 1);
+    logic [LIMIT_BITS-1:0] gate_age;
+    logic gate_expired;
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) gate_age <= '0;
+        else if (!gate) gate_age <= '0;
+        else if (gate_age != LIMIT_BITS'(GATE_LIMIT)) gate_age <= gate_age + 1'b1;
+
+    assign gate_expired = gate_age == LIMIT_BITS'(GATE_LIMIT);
+
     // ARM
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) arm <= 1'b0;
@@ -99,8 +117,20 @@ module sequencer #(
     logic internal_strobe, take_external, take_internal;
 
     assign internal_strobe = internal_pipe[1];
-    assign take_external   = state == IDLE && strobe_edge && gate;
+    assign take_external   = state == IDLE && strobe_edge && gate && !gate_expired && !tile_busy;
     assign take_internal   = state == PEDESTAL_WAIT && internal_strobe && gate;
+
+    // The tile shares CLEAR, so a channel takes a strobe only while no channel holds a result or builds
+    // one. Otherwise the CLEAR that answers one strobe would drop the HIT of a later one.
+    assign busy = state != START && state != IDLE;
+
+    // GATE FAULT
+    // Any strobe that finds an expired gate raises the flag, whatever the state, and it stands until CLEAR's
+    // rising edge, as HIT does. A fault in the cycle of that edge is kept.
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) gate_fault <= 1'b0;
+        else if (strobe_edge && gate && gate_expired) gate_fault <= 1'b1;
+        else if (clear_edge) gate_fault <= 1'b0;
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin

@@ -35,7 +35,7 @@ xup_read_trig VDD VDDD VSS read_trig read_trig_hv level_up
 
 .ends channel_core
 
-.subckt channel IN VTH VCM RMONO OUT CLK RST_N STROBE READ_REQ CLEAR HIT PEDESTAL VDD VDDD VSS
+.subckt channel IN VTH VCM RMONO OUT CLK RST_N STROBE READ_REQ CLEAR HIT PEDESTAL GATE_FAULT VDD VDDD VSS
 xcore IN VTH VCM RMONO OUT gate_n keep sample arm read_trig VDD VDDD VSS channel_core
 
 * SEQUENCER
@@ -49,13 +49,15 @@ asequencer_in_gate_n [gate_n] [d_gate_n] sequencer_input_gate_n
 asequencer_in_strobe [STROBE] [d_strobe] sequencer_input_strobe
 asequencer_in_read_req [READ_REQ] [d_read_req] sequencer_input_read_req
 asequencer_in_clear [CLEAR] [d_clear] sequencer_input_clear
-asequencer [d_clear d_read_req d_strobe d_gate_n d_rst_n d_clk] [q_pedestal q_hit q_read_trig q_arm q_sample q_keep] sequencer_rtl
+asequencer [d_clear d_read_req d_strobe d_gate_n d_rst_n d_clk] [q_gate_fault q_pedestal q_hit q_read_trig q_arm q_sample q_keep] sequencer_rtl
+adelay_gate_fault q_gate_fault d_gate_fault sequencer_clock_to_gate_fault
 adelay_pedestal q_pedestal d_pedestal sequencer_clock_to_pedestal
 adelay_hit q_hit d_hit sequencer_clock_to_hit
 adelay_read_trig q_read_trig d_read_trig sequencer_clock_to_read_trig
 adelay_arm q_arm d_arm sequencer_clock_to_arm
 adelay_sample q_sample d_sample sequencer_clock_to_sample
 adelay_keep q_keep d_keep sequencer_clock_to_keep
+asequencer_out_gate_fault [d_gate_fault] [GATE_FAULT] sequencer_output_gate_fault
 asequencer_out_pedestal [d_pedestal] [PEDESTAL] sequencer_output_pedestal
 asequencer_out_hit [d_hit] [HIT] sequencer_output_hit
 asequencer_out_read_trig [d_read_trig] [read_trig] sequencer_output_read_trig

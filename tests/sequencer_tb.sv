@@ -17,9 +17,26 @@ module sequencer_tb;
     logic anode_event = 1'b0;
     real anode_charge = 0.0;
     real out, integrator, input_node;
-    logic hit, pedestal, gate, reset, sample, keep, arm;
+    logic hit, pedestal, gate, reset, sample, keep, arm, gate_fault, busy;
+    logic tile_busy;
 
     apugate_channel channel (.*);
+
+    // NEIGHBOUR
+    // The sequencer of a second channel of the tile, whose gate the bench drives. It shares CLK, RST_N,
+    // STROBE and CLEAR and the tile's busy line. It is sent no pedestal request, so the pedestal cases run
+    // as on a lone channel.
+    logic neighbour_gate = 1'b0;
+    logic neighbour_keep, neighbour_sample, neighbour_arm, neighbour_trigger, neighbour_hit, neighbour_pedestal;
+    logic neighbour_fault, neighbour_busy;
+
+    assign tile_busy = busy | neighbour_busy;
+
+    sequencer neighbour (
+        .clk, .rst_n, .gate_n(~neighbour_gate), .strobe, .read_req(1'b0), .clear, .tile_busy,
+        .keep(neighbour_keep), .sample(neighbour_sample), .arm(neighbour_arm), .read_trig(neighbour_trigger),
+        .hit(neighbour_hit), .pedestal(neighbour_pedestal), .gate_fault(neighbour_fault), .busy(neighbour_busy)
+    );
 
     // CLOCK AND RESET
     initial begin
@@ -51,6 +68,11 @@ module sequencer_tb;
     end
 
     always @(posedge pedestal) pedestal_rises++;
+
+    int fault_rises = 0, neighbour_sample_rises = 0, neighbour_hit_rises = 0;
+    always @(posedge gate_fault) fault_rises++;
+    always @(posedge neighbour_sample) neighbour_sample_rises++;
+    always @(posedge neighbour_hit) neighbour_hit_rises++;
 
     always @(posedge sample) begin
         sample_rises++;
@@ -93,13 +115,25 @@ module sequencer_tb;
         return value < 0.0 ? -value : value;
     endfunction
 
+    // Outside the cases of the tile and of the gate limit, the neighbour takes nothing and no gate is too
+    // old. Those cases clear these counts once they have checked them.
+    task automatic check_quiet();
+        check(fault_rises == 0 && neighbour_sample_rises == 0 && neighbour_hit_rises == 0,
+              $sformatf("GATE_FAULT rose %0d times, the neighbour's SAMPLE %0d and its HIT %0d times",
+                        fault_rises, neighbour_sample_rises, neighbour_hit_rises));
+    endtask
+
     task automatic start_case(string name);
+        check_quiet();
         case_name = name;
         hit_rises = 0;
         pedestal_rises = 0;
         sample_rises = 0;
         gate_rises = 0;
         trigger_rises = 0;
+        fault_rises = 0;
+        neighbour_sample_rises = 0;
+        neighbour_hit_rises = 0;
     endtask
 
     // Reference values, measured in the bench.
@@ -342,6 +376,149 @@ module sequencer_tb;
         wait_rearmed();
     endtask
 
+
+    // SHARED CLEAR
+    // The neighbour's gate opens 2 ns after a clock edge and lasts 2.0 us, as a hit's would.
+    task automatic neighbour_hit_gate(output real opened);
+        opened = edge_after($realtime) + 2.0;
+        wait_until(opened);
+        neighbour_gate = 1'b1;
+        fork
+            #(2000.0) neighbour_gate = 1'b0;
+        join_none
+    endtask
+
+    task automatic wait_neighbour_rearmed();
+        wait (!neighbour_gate && !neighbour_arm && !neighbour_keep);
+        #(channel.HOLDOFF * 1e9 + 100.0);
+    endtask
+
+    // This channel holds strobe S1's event when the neighbour's gate opens and S2 arrives. The CLEAR that
+    // answers S1 would drop the neighbour's HIT for S2, so the neighbour must refuse S2, and CLEAR then drops
+    // this channel's HIT alone. The neighbour's next event is taken as usual, and a strobe that finds both
+    // gates open while the tile is free is taken by both.
+    task automatic shared_clear();
+        real onset, opened, held;
+        bit seen;
+        start_case("strobe on the neighbour while this channel waits for CLEAR");
+        pmt_hit(3e-12, onset);
+        wait_until(onset + 1000.0);
+        pulse_strobe();
+        wait_hit(HIT_TIMEOUT, seen);
+        check(seen && !pedestal_at_hit, "S1 was not held as an event");
+        if (!seen) return;
+        check_held(3e-12);
+        check_hold_sequence();
+        check(busy && tile_busy && !neighbour_busy, "the tile's busy line does not show this channel waiting");
+        held = out;
+        neighbour_hit_gate(opened);
+        wait_until(opened + 1000.0);
+        pulse_strobe();
+        repeat (LATE_TIMEOUT) @(negedge clk);
+        check(neighbour_sample_rises == 0 && neighbour_hit_rises == 0 && !neighbour_keep,
+              "the neighbour took S2 while this channel waited for CLEAR");
+        check(hit && magnitude(out - held) <= SETTLED, "S2 moved this channel's HIT or OUT");
+        if (neighbour_sample_rises == 0) $display("%s: refused on the neighbour", case_name);
+        clear_hit();
+        check(!neighbour_hit && !busy && !tile_busy, "CLEAR left a HIT or the tile busy");
+        check_counts(1, 0, 1);
+        neighbour_sample_rises = 0;
+        neighbour_hit_rises = 0;
+        wait (!neighbour_gate);
+        wait_neighbour_rearmed();
+        wait_rearmed();
+
+        start_case("the neighbour's next event");
+        neighbour_hit_gate(opened);
+        wait_until(opened + 1000.0);
+        pulse_strobe();
+        for (int i = 0; i < HIT_TIMEOUT && !neighbour_hit; i++) @(negedge clk);
+        check(neighbour_hit && !neighbour_pedestal && neighbour_sample_rises == 1,
+              "the neighbour did not take its next strobe");
+        check(sample_rises == 0 && hit_rises == 0 && !keep, "this channel took a strobe with no gate");
+        check(tile_busy && !busy, "the tile's busy line does not show the neighbour waiting");
+        if (neighbour_hit) $display("%s: taken on the neighbour", case_name);
+        clear = 1'b1;
+        #(3 * PERIOD) clear = 1'b0;
+        repeat (4) @(negedge clk);
+        check(!neighbour_hit && !tile_busy, "CLEAR did not drop the neighbour's HIT");
+        check_counts(0, 0, 0);
+        neighbour_sample_rises = 0;
+        neighbour_hit_rises = 0;
+        wait (!neighbour_gate);
+        wait_neighbour_rearmed();
+
+        start_case("strobe on both channels' gates");
+        pmt_hit(5e-12, onset);
+        neighbour_gate = 1'b1;
+        fork
+            #(2000.0) neighbour_gate = 1'b0;
+        join_none
+        wait_until(onset + 1000.0);
+        pulse_strobe();
+        wait_hit(HIT_TIMEOUT, seen);
+        repeat (2) @(negedge clk);
+        check(seen && neighbour_hit && neighbour_sample_rises == 1, "the strobe was not taken by both channels");
+        if (seen) begin
+            check(!pedestal_at_hit, "the event was flagged as a pedestal");
+            check_held(5e-12);
+            check_hold_sequence();
+            clear_hit();
+            check(!neighbour_hit, "CLEAR did not drop the neighbour's HIT");
+        end
+        check_counts(1, 0, 1);
+        neighbour_sample_rises = 0;
+        neighbour_hit_rises = 0;
+        wait (!neighbour_gate);
+        wait_neighbour_rearmed();
+        wait_rearmed();
+    endtask
+
+    // GATE LIMIT
+    // With RMONO open the gate ends only on the monostable's floor current, long after the longest legal
+    // gate of 100 cycles (2.5 us). The bench stretches one gate to 4 us in the model. A strobe 2.3 us into
+    // it is still taken. One 3 us into it must be refused and raise GATE_FAULT, which stands until CLEAR's
+    // rising edge, through the gate's end and the re-arm.
+    task automatic long_gate(real charge, real latency, bit refused);
+        real onset, held;
+        bit seen;
+        start_case($sformatf("%0.1f pC strobed %0.0f ns into a 4 us gate", charge * 1e12, latency));
+        held = out;
+        pmt_hit(charge, onset);
+        wait (gate);
+        channel.close_at += 4.0e-6 - channel.GATE_LENGTH;
+        wait_until(onset + latency);
+        pulse_strobe();
+        wait_hit(HIT_TIMEOUT, seen);
+        if (!refused) begin
+            check(seen && !pedestal_at_hit && fault_rises == 0, "the strobe was not taken as an event");
+            if (seen) begin
+                check_held(charge);
+                check_hold_sequence();
+                clear_hit();
+            end
+        end else begin
+            check(!seen && sample_rises == 0 && !keep, "the strobe was taken on an expired gate");
+            check(gate_fault && fault_rises == 1, "GATE_FAULT did not rise");
+            check(magnitude(out - held) <= SETTLED, "the refused strobe moved OUT");
+            if (!seen && gate_fault) $display("%s: refused and flagged", case_name);
+            wait (!gate);
+            check(gate_fault, "GATE_FAULT fell before CLEAR");
+            wait_rearmed();
+            check(gate_fault && !hit && sample_rises == 0, "GATE_FAULT fell before CLEAR, or HIT rose");
+            clear = 1'b1;
+            repeat (4) @(negedge clk);
+            check(!gate_fault, "CLEAR did not drop GATE_FAULT");
+            clear = 1'b0;
+            fault_rises = 0;
+        end
+        wait (!gate);
+        check(magnitude(gate_fall - gate_rise - 4000.0) < 1.0,
+              $sformatf("the gate lasted %0.1f ns, expected 4000 ns", gate_fall - gate_rise));
+        check_counts(refused ? 0 : 1, 0, 1);
+        wait_rearmed();
+    endtask
+
     initial begin
         real onset, held;
         bit seen;
@@ -353,6 +530,9 @@ module sequencer_tb;
         check(magnitude(out - integrator) <= SETTLED,
               $sformatf("the first track left OUT at %0.4f V against INT at %0.4f V", out, integrator));
         check(hit_rises == 0 && !keep, "the first track raised KEEP or HIT");
+        // The neighbour tracks its own reset level at the same time.
+        check(neighbour_sample_rises == 1 && !neighbour_sample, "the neighbour did not track once");
+        neighbour_sample_rises = 0;
         #(10 * PERIOD);
 
         // REFERENCE EVENT
@@ -525,6 +705,13 @@ module sequencer_tb;
         hit_after_unstrobed_gate(0.2e-12, 5.0, 1, GATE);
         hit_after_unstrobed_gate(2e-12, 100.0, 1, GATE);
         ordinary_event(4e-12, 1000.0, 18.75);
+
+        // TILE AND GATE LIMIT
+        shared_clear();
+        long_gate(2e-12, 2300.0, 0);
+        long_gate(2e-12, 3000.0, 1);
+        ordinary_event(3e-12, 1000.0, 3.125);
+        check_quiet();
 
         $display("failures = %0d", failures);
         $finish;

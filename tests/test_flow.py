@@ -7,7 +7,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "flow"))
 
 from sequencer_flow import Failure, corner_slack, read, route_drc_count, route_log_count  # noqa: E402
-from edges import edges, input_edge, models, output_edge, slew_swing, timing  # noqa: E402
+from edges import (edges, input_edge, liberty_attribute, models, output_edge, power_total, slew_swing,  # noqa: E402
+                   supply, supply_lines, timing)
 
 # A corner's session as routed.tcl prints it, less the path reports.
 SESSION = """\
@@ -158,6 +159,27 @@ library (sg13g2_stdcell_typ_1p20V_25C) {
   slew_lower_threshold_pct_rise : 20;
   slew_upper_threshold_pct_fall : 80;
   slew_upper_threshold_pct_rise : 80;
+  nom_voltage : 1.2;
+"""
+
+OUTPUTS = ("keep", "sample", "arm", "read_trig", "hit", "pedestal", "gate_fault")
+
+
+def power_report(internal, switching, leakage):
+    """A design power report in report_power's form, with these parts in watts."""
+    total = internal + switching + leakage
+    return f"""\
+Group                  Internal  Switching    Leakage      Total
+                          Power      Power      Power      Power (Watts)
+----------------------------------------------------------------
+Sequential             {internal:.6e}   0.000000e+00   {leakage:.6e}   {internal + leakage:.6e}  50.0%
+Combinational          0.000000e+00   {switching:.6e}   0.000000e+00   {switching:.6e}  50.0%
+Clock                  0.000000e+00   0.000000e+00   0.000000e+00   0.000000e+00   0.0%
+Macro                  0.000000e+00   0.000000e+00   0.000000e+00   0.000000e+00   0.0%
+Pad                    0.000000e+00   0.000000e+00   0.000000e+00   0.000000e+00   0.0%
+----------------------------------------------------------------
+Total                  {internal:.6e}   {switching:.6e}   {leakage:.6e}   {total:.6e} 100.0%
+                          50.0%      30.0%      20.0%
 """
 
 
@@ -174,13 +196,23 @@ def reports():
                 point("in/A", "in", "sg13g2_buf_1", 2.76e-9),
                 point("in/X", "in", "sg13g2_buf_1", 2.75e-9 + delay),
                 point("reg/D", "reg", "sg13g2_dfrbpq_1", 2.9e-9)]}]}
-    for port in ("keep", "sample", "arm", "read_trig", "hit", "pedestal"):
+    for port in OUTPUTS:
         for edge, arrival, slew in (("rise", 580e-12, 120e-12), ("fall", 560e-12, 90e-12)):
             found[f"{port} {edge}"] = {"checks": [{"source_path": [
                 point("reg/Q", "reg", "sg13g2_dfrbpq_1", 450e-12),
                 point("out/A", "out", "sg13g2_buf_1", 451e-12),
                 point("out/X", "out", "sg13g2_buf_1", arrival - 1e-12, slew),
                 point(port, "", "sequencer", arrival, slew)]}]}
+    # The clock alone draws 2.4 uW and leaks 0.6 uW. Each output's register at half a toggle a cycle adds
+    # 0.24 uW, but SAMPLE's adds 0.48 uW.
+    found["clock_sinks"] = 60
+    found["latest_clock_arrival_ns"] = 0.3
+    found["latest_clock_slew_ns"] = 0.06
+    found["toggle_activity"] = 0.5
+    found["power idle"] = power_report(2.0e-6, 0.4e-6, 0.6e-6)
+    for port in OUTPUTS:
+        extra = 0.48e-6 if port == "sample" else 0.24e-6
+        found[f"power {port}"] = {"pins": [f"{port}_reg/Q"], "report": power_report(2.0e-6 + extra, 0.4e-6, 0.6e-6)}
     return found
 
 
@@ -214,7 +246,10 @@ def test_models_put_the_port_crossing_where_the_routed_design_has_it():
     assert "sequencer_input_clk adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=250p fall_delay=250p)" in text
     assert "sequencer_input_gate_n adc_bridge(in_low={0.5*vddd-0.01} in_high={0.5*vddd+0.01} rise_delay=60p fall_delay=50p)" in text
     assert '.model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=300p' in text
-    assert sum(line.startswith(".model") for line in lines) == 1 + 1 + 5 + 2 * 6
+    assert ('.model tile_sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/tile_sequencer.vvp"] '
+            "delay=300p") in text
+    assert ".model sequencer_clock_to_gate_fault d_buffer(rise_delay=230p fall_delay=235p input_load=0)" in text
+    assert sum(line.startswith(".model") for line in lines) == 2 + 1 + 5 + 2 * 7
 
 
 def test_timing_follows_the_models():
@@ -273,3 +308,95 @@ def test_delay_below_zero_fails():
     found["clock_arrival_ns"] = 0.5
     with pytest.raises(Failure, match="rising delay"):
         edges(found, slew_swing(LIBERTY))
+
+
+# POWER
+def test_power_total_of_known_report():
+    values = power_total(power_report(2.0e-6, 0.4e-6, 0.6e-6))
+    assert values["internal"] == pytest.approx(2.0e-6)
+    assert values["switching"] == pytest.approx(0.4e-6)
+    assert values["leakage"] == pytest.approx(0.6e-6)
+    assert values["total"] == pytest.approx(3.0e-6)
+
+
+def test_missing_or_garbled_power_report_fails():
+    report = power_report(2.0e-6, 0.4e-6, 0.6e-6)
+    with pytest.raises(Failure, match="no header"):
+        power_total("")
+    with pytest.raises(Failure, match="no header"):
+        power_total(report.replace("Group ", "Grupo "))
+    with pytest.raises(Failure, match="single Total"):
+        power_total(report.replace("\nTotal ", "\nSum "))
+    with pytest.raises(Failure, match="single Total"):
+        power_total(report + report.splitlines()[-2] + "\n")
+    with pytest.raises(Failure, match="garbled"):
+        power_total(report.replace("2.000000e-06   4.000000e-07", "2.000000e-06   4.0x0000e-07"))
+    with pytest.raises(Failure, match="add up"):
+        power_total(report.replace("3.000000e-06 100.0%", "6.000000e-06 100.0%"))
+    with pytest.raises(Failure, match="not a set of powers"):
+        power_total(report.replace("6.000000e-07   3.000000e-06 100.0%", "nan   3.000000e-06 100.0%"))
+
+
+# SUPPLY
+def known_supply(found=None):
+    found = found or reports()
+    swing = slew_swing(LIBERTY)
+    return supply(found, edges(found, swing), swing, liberty_attribute(LIBERTY, "nom_voltage"))
+
+
+def test_supply_of_known_reports():
+    values = known_supply()
+    # 2.4 uW over 25 ns at 1.2 V is 50 fC a cycle, 25 fC an edge; 0.24 uW at 0.5 toggles a cycle is 10 fC.
+    assert values["clock_charge"] == pytest.approx(25e-15)
+    assert values["toggles"]["keep"]["charge"] == pytest.approx(10e-15)
+    assert values["toggles"]["sample"]["charge"] == pytest.approx(20e-15)
+    assert values["leakage_current"] == pytest.approx(0.5e-6)
+    assert values["idle_power"] == pytest.approx(3.0e-6)
+    # The latest clock pin at 0.30 ns with a 60 ps transition over 60% of the swing ends its ramp at 0.35 ns.
+    assert values["clock_width"] == pytest.approx(0.35e-9)
+    # KEEP rises at 580 ps with a 200 ps ramp and falls at 560 ps with 150 ps, from the clock's 250 ps.
+    assert values["toggles"]["keep"]["width"] == pytest.approx(430e-12)
+    assert values["toggles"]["keep"]["register"] == "keep_reg"
+
+
+def test_swapped_power_reports_swap_the_charges():
+    found = reports()
+    found["power keep"], found["power sample"] = found["power sample"], found["power keep"]
+    values = known_supply(found)
+    assert values["toggles"]["keep"]["charge"] == pytest.approx(20e-15)
+    assert values["toggles"]["sample"]["charge"] == pytest.approx(10e-15)
+
+
+def test_supply_lines_give_every_charge_and_width():
+    lines = supply_lines(known_supply(), "python3 flow/edges.py")
+    assert lines[0].startswith("* Generated by python3 flow/edges.py")
+    values = dict(line.split()[1].split("=") for line in lines if line.startswith(".param"))
+    assert float(values["sequencer_clock_charge"]) == pytest.approx(25e-15)
+    assert float(values["sequencer_sample_charge"]) == pytest.approx(20e-15)
+    assert float(values["sequencer_gate_fault_width"]) == pytest.approx(430e-12)
+    names = {"sequencer_clock_charge", "sequencer_clock_width", "sequencer_leakage_current", "sequencer_idle_power"}
+    names |= {f"sequencer_{port}_{kind}" for port in OUTPUTS for kind in ("charge", "width")}
+    assert set(values) == names and len(values) == len(names) == sum(line.startswith(".param") for line in lines)
+
+
+def test_missing_or_garbled_power_input_fails():
+    for change, message in (
+            (lambda found: found.pop("power idle"), "idle design"),
+            (lambda found: found.pop("power gate_fault"), "no power report for gate_fault"),
+            (lambda found: found["power hit"].update(pins=["a/Q", "b/Q"]), "one register"),
+            (lambda found: found["power hit"].update(pins=[]), "one register"),
+            (lambda found: found["power arm"].update(report=found["power idle"]), "draw no power"),
+            (lambda found: found.update(toggle_activity="0.5"), "toggle activity"),
+            (lambda found: found.update(toggle_activity=0), "toggle activity"),
+            (lambda found: found.pop("latest_clock_arrival_ns"), "latest_clock_arrival_ns"),
+            (lambda found: found.update(latest_clock_arrival_ns=0.1), "before the mean"),
+            (lambda found: found.update({"power idle": power_report(0.0, 0.0, 0.6e-6)}), "clock draws no power")):
+        found = reports()
+        change(found)
+        with pytest.raises(Failure, match=message):
+            known_supply(found)
+
+
+def test_liberty_without_voltage_fails():
+    with pytest.raises(Failure, match="nom_voltage"):
+        liberty_attribute(LIBERTY.replace("  nom_voltage : 1.2;\n", ""), "nom_voltage")

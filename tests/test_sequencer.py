@@ -38,6 +38,10 @@ def test_sequencer_bench_passes(tmp_path):
                 if "follows an unstrobed 20 pC gate: " in line and " held " not in line]
     assert len(outcomes) == 12
     assert all(line.endswith(": no gate") or line.endswith("open at the strobe") for line in outcomes)
+    # The tile and gate limit cases print their outcomes once each.
+    assert log.count(": refused on the neighbour\n") == 1
+    assert log.count(": taken on the neighbour\n") == 1
+    assert log.count("into a 4 us gate: refused and flagged\n") == 1
 
 
 def test_reset_test_passes(tmp_path):
@@ -50,6 +54,20 @@ def test_runner_works_without_signoff_folder():
     done = run_bench("sequencer_reset")
     assert done.returncode == 0, done.stderr
     assert done.stdout == "unknown_outputs = 0\n"
+
+
+# TILE
+def test_tile_vectors_keep_their_bit_order(tmp_path):
+    binary = tmp_path / "tile_sequencer_bits.vvp"
+    sources = ["tests/cases/tile_sequencer_bits_tb.sv", "rtl/tile_sequencer_cosim.sv", "rtl/tile_sequencer.sv",
+               "rtl/sequencer.sv"]
+    built = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(binary), *sources], cwd=ROOT,
+                           capture_output=True, text=True)
+    assert built.returncode == 0, built.stdout + built.stderr
+    done = subprocess.run(["vvp", "-n", str(binary)], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    lines = done.stdout.splitlines()
+    assert [line for line in lines if line.startswith("failures = ")] == ["failures = 0"], done.stdout
 
 
 # BROKEN RUNS
