@@ -248,3 +248,10 @@ Sequencer bridges and model
   measurements now sit in the control block.
 - **Droop lost in six digits.** meas keeps six significant digits, so a held 1.197974 V read as zero
   droop over 40 us in the model's hold deck. The deck now measures OUT less its held level.
+
+Tile sequencer
+--------------
+
+- **No fan-in command in OpenROAD's timer.** The first supply run of flow/edges.py stopped at
+  ``all_fanin``, which the timer in OpenROAD does not have. The register behind each output is now found
+  with ``get_fanin -startpoints_only -only_cells``, and edges.py fails unless it is exactly one register.

@@ -272,7 +272,7 @@ def supply(reports, found, swing, voltage):
     return values
 
 
-def engineering(value):
+def significant(value):
     return f"{value:.4g}"
 
 
@@ -286,20 +286,20 @@ def supply_lines(values, command):
         "* charge is what its register adds when it toggles, with its fanout and the port's 23 fF, and its",
         "* pulse starts at the registers' clock edge and lasts until the port's ramp ends. Charges are in",
         "* coulombs, widths in seconds.",
-        f".param sequencer_clock_charge={engineering(values['clock_charge'])}",
-        f".param sequencer_clock_width={engineering(values['clock_width'])}",
+        f".param sequencer_clock_charge={significant(values['clock_charge'])}",
+        f".param sequencer_clock_width={significant(values['clock_width'])}",
     ]
     for port in OUTPUTS:
         toggle = values["toggles"][port]
         lines += [
             f"* {port} from {toggle['register']}",
-            f".param sequencer_{port}_charge={engineering(toggle['charge'])}",
-            f".param sequencer_{port}_width={engineering(toggle['width'])}",
+            f".param sequencer_{port}_charge={significant(toggle['charge'])}",
+            f".param sequencer_{port}_width={significant(toggle['width'])}",
         ]
     lines += [
         "* Leakage flows all the time, and the idle power is the clock's and the leakage together.",
-        f".param sequencer_leakage_current={engineering(values['leakage_current'])}",
-        f".param sequencer_idle_power={engineering(values['idle_power'])}",
+        f".param sequencer_leakage_current={significant(values['leakage_current'])}",
+        f".param sequencer_idle_power={significant(values['idle_power'])}",
     ]
     return lines
 
