@@ -132,7 +132,7 @@ CROSSING_BENCHES := channel_gain bias_startup timing comparator_offset integrato
 CROSSING_RUNS := $(BUILD)/crossings
 
 .PHONY: crossings
-crossings: $(NETLISTS) $(EXTRACTED) $(BUILD)/rtl/sequencer.vvp
+crossings: $(NETLISTS) $(EXTRACTED) $(BUILD)/rtl/sequencer.vvp $(BUILD)/rtl/tile_sequencer.vvp
 	@rm -rf $(CROSSING_RUNS); mkdir -p $(CROSSING_RUNS)
 	{ for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do echo $$bench $$corner; done; done; \
 	  for corner in $(CROSSINGS_HOT); do echo hold_droop $$corner; done; } | \
@@ -159,7 +159,7 @@ MODEL_SOURCES := model/apugate_channel.sv model/channel_tb.sv model/model_bench.
 .PHONY: records
 records: $(RECORDS)/transfer.png $(RECORDS)/timing.png $(RECORDS)/walk.txt
 
-$(RECORDS)/runs.done: $(NETLISTS) $(EXTRACTED) $(BUILD)/rtl/sequencer.vvp $(MODEL_SOURCES) benches/inl.sp benches/hold_noise.sp benches/records.toml
+$(RECORDS)/runs.done: $(NETLISTS) $(EXTRACTED) $(BUILD)/rtl/sequencer.vvp $(BUILD)/rtl/tile_sequencer.vvp $(MODEL_SOURCES) benches/inl.sp benches/hold_noise.sp benches/records.toml
 	@rm -rf $(RECORDS); mkdir -p $(RECORDS)
 	{ for corner in $(RECORD_CORNERS); do echo signoff/apugate.toml model $$corner; done; \
 	  echo signoff/apugate.toml inl tt; echo benches/records.toml hold_noise tt; \
