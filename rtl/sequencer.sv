@@ -164,8 +164,10 @@ module sequencer #(
                     if (count == 8'(TRACK_CYCLES)) state <= IDLE;
                 end
 
+                // A pedestal waits for the whole tile, as a strobe does, so that the CLEAR that answers a
+                // neighbour's event never drops the pedestal's HIT.
                 IDLE:
-                    if (request_pending && channel_rearmed) begin
+                    if (request_pending && channel_rearmed && !tile_busy) begin
                         state           <= TRIGGER;
                         count           <= '0;
                         read_trig       <= 1'b1;

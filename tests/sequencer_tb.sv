@@ -474,6 +474,32 @@ module sequencer_tb;
         wait_rearmed();
     endtask
 
+    // PEDESTAL BEHIND A NEIGHBOUR
+    // A pedestal request that arrives while the neighbour holds an event waits for CLEAR, and is served
+    // after it.
+    task automatic pedestal_behind_neighbour();
+        real opened;
+        start_case("pedestal request while the neighbour waits for CLEAR");
+        neighbour_hit_gate(opened);
+        wait_until(opened + 1000.0);
+        pulse_strobe();
+        for (int i = 0; i < HIT_TIMEOUT && !neighbour_hit; i++) @(negedge clk);
+        check(neighbour_hit && neighbour_sample_rises == 1, "the neighbour did not take its strobe");
+        request_pedestal();
+        repeat (TRIGGER_TIMEOUT) @(negedge clk);
+        check(trigger_rises == 0 && !busy, "the request was served while the neighbour waited for CLEAR");
+        clear = 1'b1;
+        #(3 * PERIOD) clear = 1'b0;
+        check(!neighbour_hit, "CLEAR did not drop the neighbour's HIT");
+        serve_pedestal();
+        check_counts(1, 1, 1);
+        neighbour_sample_rises = 0;
+        neighbour_hit_rises = 0;
+        wait (!neighbour_gate);
+        wait_neighbour_rearmed();
+        wait_rearmed();
+    endtask
+
     // GATE LIMIT
     // With RMONO open the gate ends only on the monostable's floor current, long after the longest legal
     // gate of 100 cycles (2.5 us). The bench stretches one gate to 4 us in the model. A strobe 2.3 us into
@@ -708,6 +734,7 @@ module sequencer_tb;
 
         // TILE AND GATE LIMIT
         shared_clear();
+        pedestal_behind_neighbour();
         long_gate(2e-12, 2300.0, 0);
         long_gate(2e-12, 3000.0, 1);
         ordinary_event(3e-12, 1000.0, 3.125);
