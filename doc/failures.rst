@@ -258,3 +258,10 @@ Gate reference
 - **VREF split at the divider.** The VREF track stopped at MO1's gate, 0.19 um short of the pad of the
   divider's tap on its left, which LVS read as two nets and KLayout as a Metal3 notch. The track now
   spans both.
+
+Tile sequencer
+--------------
+
+- **No fan-in command in OpenROAD's timer.** The first supply run of flow/edges.py stopped at
+  ``all_fanin``, which the timer in OpenROAD does not have. The register behind each output is now found
+  with ``get_fanin -startpoints_only -only_cells``, and edges.py fails unless it is exactly one register.
