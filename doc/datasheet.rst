@@ -23,9 +23,10 @@ Block diagram
          |               |        +-- R2 20k -- SUM --[integrator, Cf 10p]-- INT --[hold 3p, buffer]-- OUT
         10p   1M         |        |                       ^ RESET_N                  ^ SAMPLE
                          |        +-- comparator (-), VTH (+) --> CMP --> monostable --> GATE, RESET_N
-                         |                 ^ READ_TRIG                     ^ RMONO, ARM, KEEP
+                         |                 ^ READ_TRIG                     ^ IDIS, ARM, KEEP
+                         |        gate reference: RMONO held at VDD/3, its current sent as IDIS
                          |        level shifters 3.3 V <-> 1.2 V
-                         |        sequencer (1.2 V): CLK RST_N STROBE READ_REQ CLEAR -> HIT PEDESTAL
+                         |        sequencer (1.2 V): CLK RST_N STROBE READ_REQ CLEAR -> HIT PEDESTAL GATE_FAULT
                          |        bias: PMOS beta multiplier with start-up, one output per block
 
 Operation
@@ -45,10 +46,13 @@ Event
   integrator is in reset while it is low.
 - **Gate.** The comparator fires when IN falls below VTH (VCM - 7 mV from the board). Its rising edge,
   differentiated, sets the monostable's latch directly and opens the reset switch. The monostable's own
-  timing comparator ends the gate after about 2.0 us with RMONO = 100 kOhm.
+  timing comparator ends the gate after about 2.0 us with RMONO = 100 kOhm. The gate reference holds
+  RMONO at VDD/3 and sends a quarter of its current to the monostable as IDIS, which discharges the
+  timing capacitor against the monostable's own VDD/3 divider, so the supply cancels.
 - **Strobe.** A strobe from the experiment, 0.1 to 1.5 us after the hit, is synchronised by two
-  flip-flops. If the synchronised gate is high and no result is waiting, the sequencer raises KEEP and
-  SAMPLE. SAMPLE lasts at least 8 cycles and until the gate has been open for 32 cycles, KEEP falls two
+  flip-flops. If the synchronised gate is high, has been open for less than 100 cycles, and no result
+  waits on any channel that shares CLEAR (the busy input, tied to the sequencer's own busy in a single
+  channel), the sequencer raises KEEP and SAMPLE. SAMPLE lasts at least 8 cycles and until the gate has been open for 32 cycles, KEEP falls two
   cycles later, and HIT rises four cycles after that, once OUT has settled into its 15 pF load.
 - **Readout.** OUT holds the result until a rising edge of CLEAR, which drops HIT and PEDESTAL. Strobes
   are ignored while a result waits, and the integrator still re-arms after every gate. CLEAR passes two
@@ -115,8 +119,8 @@ The figures below are from the clean-clone CI run (extracted core).
 Pedestal
 ~~~~~~~~
 
-READ_REQ asks for a pedestal. Once no result waits and the gate has been low for 40 cycles, the
-sequencer pulses READ_TRIG, which forces the comparator and opens a gate with no charge, and strobes
+READ_REQ asks for a pedestal. Once no result waits on any channel that shares CLEAR and the gate has
+been low for 40 cycles, the sequencer pulses READ_TRIG, which forces the comparator and opens a gate with no charge, and strobes
 itself PEDESTAL_DELAY cycles later (a parameter of rtl/sequencer.sv, 40 by default). The result is
 flagged by HIT with PEDESTAL high. If no gate opens within 4 cycles the request is dropped. External
 strobes are ignored from READ_TRIG until the pedestal is held or dropped. A real hit that lands inside
@@ -129,6 +133,21 @@ strobe latency. Each microsecond of other latency adds that channel's ramp, whos
 fixed-seed mismatch samples at tt is given by the row integrator_ramp_mismatch below, up to about 2.3 mV
 sigma over the whole range of 0.1 to 1.5 us. On the nominal circuit, events strobed at 0.1 and 1.5 us
 are held within 2 mV of each other at every corner (row strobe_latency).
+
+Gate fault
+~~~~~~~~~~
+
+A strobe that finds the synchronised gate open for 100 cycles or more (2.5 us, longer than any legal
+gate) is refused, and GATE_FAULT rises. It stands until a rising edge of CLEAR or reset, as HIT does, and
+a fault in the cycle of that edge is kept. The case it guards is an open RMONO. The gate reference then
+sends no current, and each monostable discharges its timing capacitor only with a floor current of about
+1.2% of IDIS from its own bias, so the gate ends after 156 us at tt, 200 us at slow_cold and 115 us at
+fast_hot instead of staying open (bench gate_fault, row gate_rmono_open). Meanwhile the integrator
+ramps, and every strobe would otherwise be taken as a hit. With RMONO shorted to VSS the reference's
+output is limited by its diode to about eight times the nominal current, and every gate lasts 251 ns at
+tt, 290 ns at slow_cold and 227 ns at fast_hot. A strobe 0.1 to 0.25 us after a hit can still find such
+a gate open and is held with HIT, and any later strobe finds the gate closed, so the channel goes silent.
+No row judges the shorted case.
 
 Power-up
 ~~~~~~~~
@@ -169,7 +188,7 @@ Ports
    * - RMONO
      - analog
      - analog
-     - external resistor to VSS, 100 kOhm for a 2.0 us gate
+     - external resistor to VSS, 100 kOhm for a 2.0 us gate, held at VDD/3 by the gate reference
    * - OUT
      - out
      - analog
@@ -202,6 +221,10 @@ Ports
      - out
      - 1.2 V logic
      - valid with HIT, the held value is a pedestal
+   * - GATE_FAULT
+     - out
+     - 1.2 V logic
+     - a strobe found the gate open for 100 cycles or more; falls on CLEAR's rising edge
    * - VDD, VDDD, VSS
      - supply
      -
@@ -210,9 +233,11 @@ Ports
 Blocks
 ------
 
-Each leaf block is an xschem schematic in xschem/, and spice/channel.spice joins them. The comparator
-and the monostable are drawn as well (see Layout). The currents are from VDD at typical, from the blocks'
-own runs made while designing them.
+Each leaf block is an xschem schematic in xschem/, and spice/channel.spice joins them. The comparator,
+the monostable and the gate reference are drawn as well (see Layout). The currents are from VDD at
+typical, from the blocks' own runs made while designing them. Those of the bias, the monostable and
+the gate reference come from one run of the three with the gate closed (the latter two extracted), and
+the bias's figure includes the currents of its outputs.
 
 .. list-table::
    :header-rows: 1
@@ -228,9 +253,17 @@ own runs made while designing them.
        READ_TRIG's level-shifted TRIG
      - 429 uA
    * - monostable
-     - differentiator set path into an SR latch, C2 (2.42 pF) discharged by a quarter of the RMONO
-       current against VDD/3, the 500 ns hold-off, and RESET_N from GATE, ARM and KEEP
-     - 50 uA
+     - differentiator set path into an SR latch, C2 (2.42 pF) discharged by IDIS through an NMOS mirror
+       against its own VDD/3 divider, a floor current of about 1.2% of IDIS, the 500 ns hold-off, and
+       RESET_N from GATE, ARM and KEEP
+     - 24 uA
+   * - gate_reference
+     - VDD/3 divider, OTA with a 1 pF pole and a follower that hold RMONO at VDD/3, a PMOS diode of four
+       units and three one-unit outputs of 2.75 uA each (IDIS), dummies at both ends
+     - 32 uA, with its spare outputs on VSS
+   * - bias
+     - PMOS beta multiplier (5 uA a branch) with start-up, five 10 uA outputs
+     - 60 uA
    * - integrator
      - two-stage Miller amplifier, PMOS pair (300/1.5 um), Cf 10 pF cap_cmim, complementary reset switch
      - 700 uA
@@ -238,15 +271,20 @@ own runs made while designing them.
      - 5 kOhm rppd, complementary T-switch with its middle node driven from OUT, Ch 3 pF, two-stage
        follower with an NMOS pair
      - 487 uA
-   * - bias
-     - PMOS beta multiplier (5 uA a branch) with start-up, four 10 uA outputs
-     - 50 uA
    * - level_up, level_down
      - cross-coupled shifter with a VDDD-good detector, and an HV inverter on VDDD
      - under 1 uA each
 
 Sequencer
 ---------
+
+Beside the channel's ports the sequencer has a busy output, high from a taken strobe or READ_TRIG until
+CLEAR (or until a pedestal request is dropped), and a tile_busy input, which in a tile is the OR of the
+three sequencers' busy outputs and in a single channel is its own busy. A strobe or a pedestal request is
+taken only while tile_busy is low, so that the CLEAR that answers one result never drops another. The
+pedestal's own strobe is not held off, since the sequencer that triggered the pedestal is the one that
+is busy. tile_busy is synchronous, and the flow budgets 10 ns for busy to reach its port and 12 ns for
+tile_busy to reach the registers.
 
 rtl/sequencer.sv is synthesised and routed by the kit's stock OpenROAD flow (flow/run.sh, with
 flow/config.mk and flow/sequencer.sdc) at 40 MHz, with the slow and the fast Liberty both in the flow
@@ -260,15 +298,17 @@ and the antenna check.
    * - Figure
      - Value
    * - Cells, without fillers
-     - 255, of which 51 are sg13g2_dfrbpq_1
+     - 288, of which 54 are sg13g2_dfrbpq_1
    * - Cell area
-     - 4411 um2 on a 143.6 x 143.6 um die
+     - 4944 um2 on a 150.9 x 150.9 um die
    * - Worst slack, slow (1.08 V, 125 C)
-     - 0.270 ns (hold), setup 21.95 ns
+     - 0.269 ns
    * - Worst slack, fast (1.32 V, -40 C)
-     - 0.115 ns (hold), setup 22.27 ns
+     - 0.113 ns
    * - Routing, DRC and antenna violations
      - 0
+   * - Idle power at typical, from the flow's power report
+     - 141 uW, nearly all of it the flip-flops' clock pins and the clock tree
 
 Both corners are timed on the flow's one extraction of the routed nets, and no KLayout DRC deck is run
 on the routed sequencer.
@@ -282,7 +322,10 @@ that the analog solver's rejected steps reached Icarus after it had moved on, an
 printed time reversal errors at the gate's edges. The clock's bridge switches at half of VDDD with no
 band between its thresholds, so that it never reads X, which Icarus counts as an edge. The same run
 writes spice/sequencer_timing.spice, the edge times with which the driven benches set KEEP, SAMPLE and
-ARM.
+ARM, and spice/sequencer_supply.spice, each sequencer's charge per clock edge (1.46 pC) and per output
+toggle (45 to 76 fC) with the width of its current pulse, from OpenROAD's power report of the routed
+design at typical with the inputs still and then each output's register toggling. The d_cosim bridges
+draw no supply current, so the tile benches add these charges as current pulses on VDDD and DVSS.
 
 tests/sequencer_tb.sv drives the channel's model (below) with hits, strobes, CLEAR and READ_REQ, and
 checks HIT, PEDESTAL and the held value of every case against a reference event of its own: a strobe
@@ -292,7 +335,14 @@ strobed event, strobes at eight phases of the clock, CLEAR during sampling, CLEA
 strobe, a strobe with no hit, and an ordinary event after each special case. Twelve cases place a hit
 after an unstrobed 20 pC gate, 50, 300 and 600 ns after its re-arm and around the end of the model's
 hold-off, and check that HIT rises exactly when the synchronised gate was open at the strobe, with the
-new event's value held. tests/sequencer_reset_tb.sv holds the sequencer's inputs at 0,
+new event's value held. A second sequencer beside the first shares CLK, RST_N, STROBE, CLEAR and the
+busy line, with a gate that the bench drives. While the first holds an event and waits for CLEAR, a
+strobe on the neighbour's open gate must be refused, CLEAR must drop the first HIT alone, and the
+neighbour's next event must be taken. A pedestal request that arrives while the neighbour waits for
+CLEAR must wait for it and be served after it. A gate stretched to 4 us in the model must take a
+strobe 2.3 us into it and refuse one 3 us into it with GATE_FAULT, which must stand until CLEAR.
+tests/cases/tile_sequencer_bits_tb.sv checks the order of the tile sequencer's d_cosim vectors, its
+shared busy line, GATE_FAULT and READ_TRIG. tests/sequencer_reset_tb.sv holds the sequencer's inputs at 0,
 at 1 and at X through reset and counts the outputs that are unknown after it. The planted fault
 tests/faults/gate_low_count_cleared_on_edge.patch clears the gate-low count on the gate's edge, so a
 pending pedestal is triggered inside the hold-off and dropped, and the bench finds it.
@@ -846,9 +896,12 @@ Layout
 
 .. image:: layout.png
 
-The comparator (left) and the monostable (right) are each drawn by one Magic script, layout/comparator.tcl
-and layout/monostable.tcl, from the kit's own device generators. Both have zero DRC errors in the kit's
-KLayout deck and match their schematics in LVS (``signoff run signoff/core.toml``).
+The comparator, the monostable and the gate reference are each drawn by one Magic script,
+layout/comparator.tcl, layout/monostable.tcl and layout/gate_reference.tcl, from the kit's own device
+generators. All three have zero DRC errors in the kit's KLayout deck and match their schematics in LVS
+(``signoff run signoff/core.toml``, and ``signoff run signoff/gate_reference.toml`` for the gate
+reference alone). The wiring capacitance is the sum of the extracted capacitors that the channel benches
+simulate, without the rppd bodies' own nets (signoff/pending, extracted_rppd_bodies).
 
 .. list-table::
    :header-rows: 1
@@ -860,26 +913,34 @@ KLayout deck and match their schematics in LVS (``signoff run signoff/core.toml`
    * - comparator
      - 61.4 x 44.4 um
      - 2723 um2
-     - 287 fF
+     - 230 fF
    * - monostable
-     - 73.3 x 138.4 um
-     - 10141 um2
-     - 516 fF
+     - 73.3 x 130.9 um
+     - 9591 um2
+     - 260 fF
+   * - gate_reference
+     - 100.1 x 62.9 um
+     - 6295 um2
+     - 210 fF
 
 - In the comparator the input pair is one row of 16 fingers of 25 um in the order ABBA ABBA, with a dummy
   finger at each end, in its own well tied to the tail and inside a guard ring to VSS. The loads are ten
   rppd strips in the order D A B B A A B B A D, four in series for each load. M3 with M4 and M5 with M6
   share one diffusion each.
-- In the monostable C2 is four equal cap_cmim squares in a 2 x 2 array. The mirrors MP1A to MP1D and MP2
-  sit in one row with a dummy at each end, and MN1 beside MN2 in one orientation. The reference divider is
-  33 rppd segments of 35 um, interleaved ABC CBA with a dummy at each end. A guard ring separates the
-  timing comparator from the latch.
+- In the monostable C2 is four equal cap_cmim squares in a 2 x 2 array, and MN1 sits beside MN2 in one
+  orientation, so the mirror that takes IDIS onto C2 matches. The floor current's PMOS sits in the PMOS
+  row. The timing comparator's divider is 33 rppd segments of 35 um, interleaved ABC CBA with a dummy at
+  each end. A guard ring separates the timing comparator from the latch.
+- In the gate reference the diode's four units and the three outputs sit in one row, dummy, MP1A, MP2A,
+  MP1B, MP2B, MP1C, MP2C, MP1D, dummy, so that the diode and the outputs share one centre, with output B
+  on it. The dummies have every terminal on VDD. The VDD/3 divider is interleaved as in the monostable,
+  and the whole block sits in a substrate ring on VSS.
 
-The picture is generated: ``make layout`` draws it from the GDS with layout/plot_layout.py into
-build/layout/layout.png, and doc/layout.png is a copy of it.
+The pictures are generated: ``make layout`` draws them from the GDS with layout/plot_layout.py into
+build/layout/, and doc/layout.png, doc/monostable.png and doc/gate_reference.png are copies of them.
 
-The drawn core takes 12864 um2 (comparator and monostable), beside the sequencer's 20621 um2 die from
-the flow.
+The drawn cells take 18609 um2 (comparator, monostable and gate reference), beside the sequencer's
+22775 um2 die from the flow.
 
 Benches
 -------
