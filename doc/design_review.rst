@@ -219,6 +219,62 @@ clone. None of these cases made a locked row fail, but each made a row or a clai
      - The bench table of the datasheet, with each run's time before and after, and the clean-clone
        CI's wall and CPU time.
 
+Review of the tile plan
+-----------------------
+
+The plan's three-channel tile was read against the specification and the signed-off channel before
+the tile was built. These cases are the faults found and how the design answers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 34 26
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - 21
+     - The tile's benches could not run in their budgets. One channel costs about 18 s a simulated
+       microsecond, a tile three times that, and 40 mismatch samples of a 3.5 us tile run would take
+       hours a corner.
+     - The gate match is a block bench of a bias, the gate reference and three extracted monostables
+       over 20 samples. The crosstalk bench drives the logic nets from bench sources, with no
+       co-simulation, and the three sequencers run under one d_cosim only in the tile's power bench.
+     - tile_gate_match (about 15 s a sample) and tile_crosstalk, with their CPU times in the
+       datasheet's bench table.
+   * - 22
+     - One open RMONO blinds all three channels. With no discharge current no gate closes, the
+       integrators ramp, and every strobe finds an open gate and raises HIT on a value that belongs to
+       no event.
+     - Each monostable adds a floor current of about 1.2% of IDIS from its own bias, and the sequencer
+       refuses a strobe that finds the gate open for 100 cycles or more and raises GATE_FAULT.
+     - gate_fault with RMONO open (row gate_rmono_open, at most 250 us at every corner), and
+       tests/sequencer_tb.sv with a 4 us gate strobed at 2.3 and 3 us (row sequencer_bench).
+   * - 23
+     - Three sequencers switch 2 to 3 pC a clock edge through 1 nH onto a ground shared with the hold
+       capacitors, with no decoupling, and the bench could not see it, since the d_cosim bridges draw
+       no supply current. A 20 pC event also pulls a neighbour's IN by 1.3 mV through 10 fF of pad
+       coupling.
+     - The logic and the level shifters' VDDD side return to DVSS, each channel decouples its supply
+       pairs on chip, a VTH pin separates any two IN pins, and the crosstalk bench adds the sequencers'
+       supply charge from the routed design's power report, bond wires on every supply and signal pin,
+       and the pads' coupling.
+     - tile_crosstalk at every corner (rows tile_false_gates, tile_shift and tile_taken), and its run
+       without decoupling, kept in the datasheet.
+   * - 24
+     - A shared CLEAR drops a hit that belongs to a later strobe. A holds strobe S1's event, B takes S2,
+       and the CLEAR meant for S1 drops HIT on B.
+     - A strobe or a pedestal request is taken only while no channel of the tile is busy.
+     - tests/sequencer_tb.sv with a second sequencer on the shared busy line: S2 refused while the
+       first waits, CLEAR dropping the first HIT alone, and a pedestal request held until CLEAR (row
+       sequencer_bench).
+   * - 25
+     - The tile's power had no row that could pass, since three channels draw more than the
+       specification's 15 mW, which is a channel's figure.
+     - Rows of our own on each channel at 15 mW and the tile at 45 mW, with the sequencers' power from
+       the flow's report added and named so.
+     - tile_power at tt (rows tile_power and tile_channel_power).
+
 Review of the faster sign-off
 -----------------------------
 
