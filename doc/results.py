@@ -7,6 +7,7 @@ from pathlib import Path
 CONFIGURATIONS = [
     ("apugate", ["signoff/apugate.limits.toml", "signoff/apugate.toml"], "build/signoff/apugate/spec/values.csv"),
     ("core", ["signoff/core.limits.toml"], "build/signoff/core/spec/values.csv"),
+    ("gate_reference", ["signoff/gate_reference.limits.toml"], "build/signoff/gate_reference/spec/values.csv"),
 ]
 
 # What each bench simulates.
@@ -33,6 +34,11 @@ SOURCES = {
     "sequencer_reset": "RTL",
     "sequencer_flow": "routed sequencer",
     "core_timing": "extracted core alone",
+    "gate_fault": "extracted core",
+    "tile_gate_match": "bias, extracted gate reference and three extracted monostables",
+    "tile_crosstalk": "tile of three channels, extracted cores",
+    "tile_power": "tile of three channels, extracted cores, sequencers from the flow's report",
+    "reference_spread": "extracted gate reference alone",
 }
 
 
