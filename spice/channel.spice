@@ -28,11 +28,13 @@ xwire_arm arm VSS cparasitic C=20f
 xwire_read_trig read_trig VSS cparasitic C=20f
 
 * LEVEL SHIFTERS
-xdown_gate VDDD VSS gate gate_n level_down
-xup_keep VDD VDDD VSS keep keep_hv level_up
-xup_sample VDD VDDD VSS sample sample_hv level_up
-xup_arm VDD VDDD VSS arm arm_hv level_up
-xup_read_trig VDD VDDD VSS read_trig read_trig_hv level_up
+* Their VDDD side returns to DVSS with the logic, so the logic's supply current stays off the analog
+* ground.
+xdown_gate VDDD VSS DVSS gate gate_n level_down
+xup_keep VDD VDDD VSS DVSS keep keep_hv level_up
+xup_sample VDD VDDD VSS DVSS sample sample_hv level_up
+xup_arm VDD VDDD VSS DVSS arm arm_hv level_up
+xup_read_trig VDD VDDD VSS DVSS read_trig read_trig_hv level_up
 
 .ends channel_core
 

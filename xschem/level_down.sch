@@ -6,8 +6,9 @@ S {}
 E {}
 C {iopin.sym} -400 -700 0 0 {name=p1 lab=VDDD}
 C {iopin.sym} -400 -660 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -400 -620 0 0 {name=p3 lab=A}
-C {opin.sym} -400 -580 0 0 {name=p4 lab=Y}
+C {iopin.sym} -400 -640 0 0 {name=p5 lab=DVSS}
+C {ipin.sym} -400 -600 0 0 {name=p3 lab=A}
+C {opin.sym} -400 -560 0 0 {name=p4 lab=Y}
 T {INVERTER ON VDDD} -100 -760 0 0 0.15 0.15 {}
 T {A swings to VDD on HV gates, so the PMOS is held off with its gate above its source.} -100 -730 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -600 0 0 {name=MP1 w=4u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
@@ -22,10 +23,11 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 0 -400 0 0 {name=MN1 w=1u l=0.5u ng=1 m=1 model=s
 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 20 -430 0 1 {name=l5 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 20 -370 0 1 {name=l6 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 -370 0 1 {name=l6 sig_type=std_logic lab=DVSS}
 C {lab_pin.sym} -20 -400 0 0 {name=l7 sig_type=std_logic lab=A}
 C {lab_pin.sym} 20 -400 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {full VDD gate drive, 1u is ample} 130 -410 0 0 0.15 0.15 {}
+T {source on DVSS with the logic it drives; bulk on the substrate at VSS} 130 -380 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 400 -500 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 400 -530 0 0 {name=l9 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 400 -470 0 0 {name=l10 sig_type=std_logic lab=VSS}

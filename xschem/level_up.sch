@@ -7,8 +7,9 @@ E {}
 C {iopin.sym} -500 -900 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -500 -860 0 0 {name=p2 lab=VDDD}
 C {iopin.sym} -500 -820 0 0 {name=p3 lab=VSS}
-C {ipin.sym} -500 -780 0 0 {name=p4 lab=A}
-C {opin.sym} -500 -740 0 0 {name=p5 lab=Y}
+C {iopin.sym} -500 -800 0 0 {name=p6 lab=DVSS}
+C {ipin.sym} -500 -760 0 0 {name=p4 lab=A}
+C {opin.sym} -500 -720 0 0 {name=p5 lab=Y}
 T {INPUT INVERTER ON VDDD} -200 -960 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -100 -800 0 0 {name=MP1 w=6u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 ad=2.04p as=2.04p pd=12.68u ps=12.68u
@@ -22,10 +23,11 @@ C {sg13g2_pr/sg13_hv_nmos.sym} -100 -600 0 0 {name=MN1 w=1u l=0.5u ng=1 m=1 mode
 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} -80 -630 0 1 {name=l5 sig_type=std_logic lab=AB}
-C {lab_pin.sym} -80 -570 0 1 {name=l6 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -80 -570 0 1 {name=l6 sig_type=std_logic lab=DVSS}
 C {lab_pin.sym} -120 -600 0 0 {name=l7 sig_type=std_logic lab=A}
 C {lab_pin.sym} -80 -600 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {1u is enough for the light AB node} 30 -610 0 0 0.15 0.15 {}
+T {source on DVSS, so the logic pair carries this stage's current; bulk on the substrate at VSS} 30 -580 0 0 0.15 0.15 {}
 T {CROSS-COUPLED STAGE} 400 -960 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 -800 0 0 {name=MP2 w=0.5u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 ad=0.17p as=0.17p pd=1.68u ps=1.68u

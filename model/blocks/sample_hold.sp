@@ -23,7 +23,7 @@ vsample sample_source 0 pwl(0 {vddd} 0.5u {vddd} 0.500137u 0 1u 0 1.000177u {vdd
 + 43u 0 43.000177u {vddd} 43.2u {vddd} 43.200137u 0)
 rsample sample_source sample 100
 xwire_sample sample 0 cparasitic C=20f
-xup_sample VDD VDDD 0 sample sample_hv level_up
+xup_sample VDD VDDD 0 0 sample sample_hv level_up
 xhold VDD 0 IB_SH INT sample_hv OUT sample_hold
 xwire_out OUT 0 cparasitic C=30f
 cload OUT 0 15p
