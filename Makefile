@@ -160,7 +160,7 @@ RECORD_CORNERS := tt slow_cold fast_hot
 MODEL_SOURCES := model/apugate_channel.sv model/channel_tb.sv model/model_bench.py model/characterise.py model/channel_run.sp rtl/sequencer.sv
 
 .PHONY: records
-records: $(RECORDS)/transfer.png $(RECORDS)/timing.png $(RECORDS)/walk.txt
+records: $(RECORDS)/transfer.png $(RECORDS)/timing.png $(RECORDS)/walk.txt $(TILE_BARE)/record.txt
 
 $(RECORDS)/runs.done: $(NETLISTS) $(EXTRACTED) $(BUILD)/rtl/sequencer.vvp $(MODEL_SOURCES) benches/inl.sp benches/hold_noise.sp benches/records.toml
 	@rm -rf $(RECORDS); mkdir -p $(RECORDS)
@@ -181,3 +181,21 @@ $(RECORDS)/transfer.png: $(RECORDS)/transfer.txt model/plot_records.py
 
 $(RECORDS)/timing.png: $(RECORDS)/runs.done model/plot_records.py
 	python3 model/plot_records.py timing $@ $(foreach corner,$(RECORD_CORNERS),$(RECORDS)/model_$(corner)/spec/model/$(corner)/blocks/parameters.txt)
+
+# TILE WITHOUT DECOUPLING
+# tile_crosstalk at tt on a copy of the tile less its decoupling instances, run apart from the model's
+# records. The copy keeps the decks' relative paths, and the build fails unless it dropped six instances.
+TILE_BARE := $(BUILD)/tile_bare
+TILE_BARE_DECKS := benches/tile_crosstalk.sp benches/tile_bench.spice benches/tile_board.spice benches/pmt_pulse.spice
+
+$(TILE_BARE)/record.txt: $(NETLISTS) $(EXTRACTED) spice/tile.spice spice/channel.spice spice/sequencer_timing.spice spice/sequencer_supply.spice $(TILE_BARE_DECKS) benches/tile_measure.py benches/records.toml
+	@rm -rf $(TILE_BARE); mkdir -p $(TILE_BARE)/spice $(TILE_BARE)/benches
+	cp spice/channel.spice spice/sequencer_timing.spice spice/sequencer_supply.spice spice/sequencer_edges.spice $(TILE_BARE)/spice/
+	grep -v '^xdecoupling_' spice/tile.spice > $(TILE_BARE)/spice/tile.spice
+	@test $$(grep -c '^xdecoupling_' spice/tile.spice) -eq 6 || { echo "Error: spice/tile.spice does not hold six decoupling instances"; exit 1; }
+	cp $(TILE_BARE_DECKS) $(TILE_BARE)/benches/
+	signoff sim -j 1 benches/records.toml tile_crosstalk_bare --corner tt --out $(TILE_BARE)/run > $(TILE_BARE)/run.log 2>&1; \
+	  grep -E '^tile_crosstalk_bare tt: ' $(TILE_BARE)/run.log > $@ || \
+	  { echo "Error: tile_crosstalk_bare gave no figures; see $(TILE_BARE)/run.log"; rm -f $@; exit 1; }
+	@cat $@
+

@@ -53,5 +53,5 @@ let clock_wave[2 * vertex] = 1
 let clock_wave[2 * vertex + 1] = clock_mean
 let vertex = vertex + 1
 let clock_wave = clock_wave[0, 2 * vertex - 1]
-alter @v.vclock_charge[pwl] = clock_wave
+alter @vclock_charge[pwl] = clock_wave
 .endc

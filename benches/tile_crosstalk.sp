@@ -83,16 +83,17 @@ source $ROOT/benches/place_pulse.spice
 
 * CLOCK CHARGE
 * Its windows cover each case's onset, where a comparator decides and the charge before the gate is lost,
-* and the fall of SAMPLE that ends each hold, 10 clock edges after the strobe is taken.
+* and the fall of SAMPLE that ends each hold, 10 clock edges after the strobe is taken. Each opens 20 ns
+* or more ahead, about five periods of the logic supply's ringing, so that the ringing has built up.
 let drops = clock_first + (strobe_edges + 10) * clock_period + sample_fall
 let window_starts = 0 * vector(2 * case_count)
 let window_ends = 0 * vector(2 * case_count)
 let index = 0
 while index < case_count
-  let window_starts[2 * index] = starts[index] - 50n
-  let window_ends[2 * index] = starts[index] + 150n
-  let window_starts[2 * index + 1] = drops[index] - 50n
-  let window_ends[2 * index + 1] = drops[index] + 50n
+  let window_starts[2 * index] = starts[index] - 20n
+  let window_ends[2 * index] = starts[index] + 40n
+  let window_starts[2 * index + 1] = drops[index] - 25n
+  let window_ends[2 * index + 1] = drops[index] + 15n
   let index = index + 1
 end
 source $ROOT/benches/tile_clock_charge.spice

@@ -2,7 +2,8 @@
 * Sourced by the driven tile benches at every pause, to follow each channel's gate on its GATE_N since
 * SINCE. A gate that opened gets ARM, and the hold if a strobe in STROBE_EDGES finds its synchronised
 * gate, as rtl/sequencer.sv does. A gate that closed gets ARM's fall, and FAILED is set where it closed
-* before the hold that it carries was scheduled.
+* before the hold that it carries was scheduled. A time substituted into a command keeps six digits,
+* so the fall is looked for from 1 ns before SINCE, where the gate was still closed.
 .control
 * GATES
 let channel = 0
@@ -12,8 +13,9 @@ foreach letter a b c
   * GATE OPENS
   if gate_open[channel] = 0 and level < half_vddd
     let opened = -1
-    meas tran opened when v(gate_n_$letter)=$&half_vddd fall=1 td=$&since
-    if opened < since
+    let look_from = since - 1n
+    meas tran opened when v(gate_n_$letter)=$&half_vddd fall=1 td=$&look_from
+    if opened < look_from
       echo "Error: the fall of GATE_N on channel $letter could not be read"
       let failed = 1
     end

@@ -7,6 +7,7 @@ CHANNELS = "abc"
 NOMINAL_GAIN = 50e9  # V/C, 50 mV/pC at OUT
 STROBE_LATENCY = 1e-6
 HELD_TOLERANCE = 0.02  # V, OUT against INT where SAMPLE fell, offset and pedestal step included
+HOLD_LEAD = 5e-9
 
 
 class MeasureError(Exception):
@@ -15,14 +16,15 @@ class MeasureError(Exception):
 
 # READING
 def read_table(path, names):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by the names asked for."""
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by the names asked for
+    in lower case. ngspice keeps the case that the deck gave a node in the header."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
     lines = [line for line in path.read_text().splitlines() if line.strip()]
     if not lines:
         raise MeasureError(f"{path} is empty")
-    header = lines[0].split()
+    header = [name.lower() for name in lines[0].split()]
     missing = [name for name in names if name not in header]
     if missing:
         raise MeasureError(f"{path} has no column {', '.join(missing)}")
@@ -106,13 +108,13 @@ def case_outcome(times, waves, channel, start, reading, charge, logic_half):
     integrator, out = waves[f"int_{channel}"], waves[f"out_{channel}"]
     opened = falls(times, gate_n, logic_half, start, start + STROBE_LATENCY)
     held = value_at(times, out, reading)
-    drops = [at for at in falls(times, sample, logic_half, start, reading)]
+    drops = falls(times, sample, logic_half, start, reading)
     if not opened or not drops:
         return False, held
-    drop = drops[-1]
-    step = value_at(times, integrator, drop) - value_at(times, integrator, start)
-    charged = step > 0.5 * NOMINAL_GAIN * charge
-    kept = abs(held - value_at(times, integrator, drop)) < HELD_TOLERANCE
+    # INT is read just before SAMPLE falls, since the hold switch kicks it by a few millivolts as it opens.
+    tracked = value_at(times, integrator, drops[-1] - HOLD_LEAD)
+    charged = tracked - value_at(times, integrator, start) > 0.5 * NOMINAL_GAIN * charge
+    kept = abs(held - tracked) < HELD_TOLERANCE
     return charged and kept, held
 
 

@@ -258,3 +258,38 @@ Gate reference
 - **VREF split at the divider.** The VREF track stopped at MO1's gate, 0.19 um short of the pad of the
   divider's tap on its left, which LVS read as two nets and KLayout as a Metal3 notch. The track now
   spans both.
+
+Tile
+----
+
+- **Time step collapsed on AVSS.** The first crosstalk run stopped at the first edge of SAMPLE, 106 ns
+  into the run at tt, with a time step of 1e-20 s and trouble on AVSS, and a run with a shorter end
+  passed the same edge. The bench then drove each logic net from a B-source whose high level followed
+  VDDD and whose low level followed DVSS. The logic nets are now a linear source on DVSS, and the run
+  passes that edge with either end.
+- **A stalled run repeated itself.** After that collapse the control block resumed the run over 2000
+  times without moving on. The crosstalk bench now fails where a resume ends where it began.
+- **Clock charge passed over.** The sequencers' clock charge was first a pulse source, 0.3 ns triangles
+  every 12.5 ns, and the run took 10 ns steps straight across them once it had paused, so the charge
+  reached the supplies only where a step happened to land in a triangle. The triangles are now a PWL
+  voltage source driving a transconductance.
+- **Logic supply that never settled.** With a triangle at every clock edge, VDDD and DVSS rang on their
+  bond wires and 88 pF at about 380 MHz without pause, and a 60 ns run took about 33 time points a
+  nanosecond. At the tile's 25 ms a point that is about 800 CPU seconds a microsecond. A lone RLC deck of that
+  supply still took 7000 to 23000 points a microsecond with damping added. The bench now plays the clock
+  charge edge by edge in windows around each case's onset and each fall of SAMPLE, and as its mean
+  current elsewhere.
+- **VCM rang with the ground.** In a 140 ns run at tt, the three channels' first SAMPLE edge moved AVSS by
+  23 mV and VCM by 19 mV peak to peak, with VCM held only by its bond wire. The integrators take VCM
+  as their reference, so a hold that closes during that ringing keeps part of it. Each channel now
+  decouples VCM to its own AVSS with 15 pF.
+- **A gate's fall looked for past it.** The first whole crosstalk run at tt stopped at 8.2 us, where it
+  could not read the fall of B's GATE_N. A time substituted into a command keeps six digits, and the
+  fall lay within the rounding of the time that the search started from. The search now starts 1 ns
+  earlier.
+- **No OUT in the waves.** ngspice names each column as the deck spells its node, and the crosstalk
+  measurement looked for OUT in lower case only, so it found none in its first whole run. It now reads
+  the names in lower case, and its tests write OUT as ngspice does.
+- **INT read as the hold opened.** The hold switch kicks INT by 3 to 10 mV as SAMPLE falls, so INT read
+  at that fall stood up to 11 mV from the held OUT at tt, against 1.7 mV when read 5 ns earlier. The
+  crosstalk measurement now reads INT 5 ns before SAMPLE falls.

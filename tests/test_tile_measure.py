@@ -165,8 +165,9 @@ def test_plan_without_a_lone_aggressor_fails():
 
 # FILES
 def write_files(folder, times, waves, plan_rows):
+    # The header names OUT in upper case, as ngspice writes the deck's own spelling.
     names = [f"v(gate_n_{c})" for c in "abc"] + [f"v(sample_{c})" for c in "abc"]
-    names += [f"v(xtile.xcore_{c}.int)" for c in "abc"] + [f"v(out_{c})" for c in "abc"]
+    names += [f"v(xtile.xcore_{c}.int)" for c in "abc"] + [f"v(OUT_{c.upper()})" for c in "abc"]
     keys = [f"gate_n_{c}" for c in "abc"] + [f"sample_{c}" for c in "abc"]
     keys += [f"int_{c}" for c in "abc"] + [f"out_{c}" for c in "abc"]
     lines = [" ".join(["time"] + names)]
@@ -223,7 +224,7 @@ def test_garbled_waves_fail_the_command(tmp_path):
 def test_waves_without_a_column_fail(tmp_path):
     times, waves = tile()
     write_files(tmp_path, times, waves, plan())
-    text = (tmp_path / "tile_waves.txt").read_text().replace("v(out_c)", "v(out_d)", 1)
+    text = (tmp_path / "tile_waves.txt").read_text().replace("v(OUT_C)", "v(OUT_D)", 1)
     (tmp_path / "tile_waves.txt").write_text(text)
     with pytest.raises(MeasureError):
         read_waves(tmp_path / "tile_waves.txt")
