@@ -47,8 +47,8 @@ xdecoupling_vcm_c VCM avss_c vcm_decoupling
 
 * WIRE LOADS
 * Estimated at 0.1 fF/um of Metal2 over field. VCM runs 900 um across the three channels, RMONO 300 um
-* from its pad to the gate reference, and IDIS_B and IDIS_C 300 um and 600 um from it to the monostables
-* of B and C.
+* from its pad to the gate reference and IB_REF 100 um from A's bias to it. Each IDIS runs beyond the
+* 300 um that channel_core carries, 100 um to A, 300 um to B and 600 um to C.
 xwire_vcm VCM AVSS cparasitic C=90f
 xwire_rmono RMONO avss_a cparasitic C=30f
 xwire_ib_ref ib_ref_a avss_a cparasitic C=10f
