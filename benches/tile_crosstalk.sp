@@ -164,6 +164,9 @@ if now < run_end - 1n
 end
 
 * RAMPS
+* In the tile's runs ramp ends lay 0.56 and 0.61 ps from the nearest time point, where the bond wires'
+* ringing crowded the points, so 1 ps is allowed, under 1% of the shortest ramp.
+set ramp_tolerance = 1p
 source $ROOT/benches/ramp_check.spice
 
 * ONSETS
