@@ -5,7 +5,7 @@
 * after. Outside the windows the same charge flows as its mean current.
 .control
 * CLOCK CHARGE
-let clock_mean = clock_peak * clock_width / 12.5n
+let clock_mean = clock_peak * clock_width / 2 / 12.5n
 let window_count = length(window_starts)
 let clock_edges = 0
 let window = 0
