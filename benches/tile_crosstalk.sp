@@ -39,8 +39,9 @@ xsmall_c3 anode_c placed_pulse
 * OUT kept it.
 
 * With ngspice's default trtol of 7 the time step collapsed where a 20 pC gate closes in the channel's
-* driven benches, which set trtol 1 as XSPICE does, and so does this one.
-.option trtol=1
+* driven benches, which set trtol 1 as XSPICE does, and so does this one. The operating point of the
+* tile at slow_cold failed with the default 100 iterations and passed with 1000.
+.option trtol=1 itl1=1000
 .save v(gate_n_a) v(gate_n_b) v(gate_n_c) v(sample_a) v(sample_b) v(sample_c)
 + v(xtile.xcore_a.int) v(xtile.xcore_b.int) v(xtile.xcore_c.int) v(OUT_A) v(OUT_B) v(OUT_C)
 .control

@@ -11,6 +11,10 @@ Apugate tile quiescent power from both supply pairs, idle and armed, with its se
 .ic v(xtile.xanalog.xcore_a.xmonostable.q)=0 v(xtile.xanalog.xcore_b.xmonostable.q)=0
 + v(xtile.xanalog.xcore_c.xmonostable.q)=0
 
+* The operating point of the tile at slow_cold failed with the default 100 iterations and passed with
+* 1000 in the crosstalk bench.
+.option itl1=1000
+
 * TILE
 * The whole tile with its sequencers under d_cosim. RST_N rises at 50 ns, each sequencer tracks the hold
 * once, from the fourth clock edge to the 44th, and then idles with every output low.
