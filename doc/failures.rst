@@ -293,3 +293,10 @@ Tile
 - **INT read as the hold opened.** The hold switch kicks INT by 3 to 10 mV as SAMPLE falls, so INT read
   at that fall stood up to 11 mV from the held OUT at tt, against 1.7 mV when read 5 ns earlier. The
   crosstalk measurement now reads INT 5 ns before SAMPLE falls.
+- **Operating point at slow_cold.** A short crosstalk run at slow_cold found no operating point, after
+  gmin and source stepping had failed, and went on from a transient one. A run before it had passed
+  with the clock's mean current twice its value, so the tile's operating point there stands close to
+  failing. The tile benches allow 1000 iterations, with which gmin stepping completes.
+- **Clock charge doubled between windows.** The mean current that stands in for the clock's triangles
+  between windows was first their peak times their width over half a period, twice the triangles'
+  charge. Runs before the fix drew 0.71 mA instead of 0.35 mA there.
