@@ -300,3 +300,10 @@ Tile
 - **Clock charge doubled between windows.** The mean current that stands in for the clock's triangles
   between windows was first their peak times their width over half a period, twice the triangles'
   charge. Runs before the fix drew 0.71 mA instead of 0.35 mA there.
+
+Tile sequencer
+--------------
+
+- **No fan-in command in OpenROAD's timer.** The first supply run of flow/edges.py stopped at
+  ``all_fanin``, which the timer in OpenROAD does not have. The register behind each output is now found
+  with ``get_fanin -startpoints_only -only_cells``, and edges.py fails unless it is exactly one register.
