@@ -11,6 +11,10 @@ lwire middle PAD 1n
 vvdd vdd_board 0 {vdd}
 xbond_vdd vdd_board VDD bond_wire
 xbond_avss 0 AVSS bond_wire
+* The die's substrate faces the package's ground paddle through the die attach, about 1.5 pF for 1 mm2
+* under 25 um of epoxy. Without it AVSS hung on its bond wire alone, and the time step collapsed on AVSS
+* at the reset's edge in the tile with its drawn monostables and gate reference.
+cdie AVSS 0 1.5p
 vvddd vddd_board 0 {vddd}
 xbond_vddd vddd_board VDDD bond_wire
 xbond_dvss 0 DVSS bond_wire

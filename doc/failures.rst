@@ -307,3 +307,7 @@ Tile sequencer
 - **No fan-in command in OpenROAD's timer.** The first supply run of flow/edges.py stopped at
   ``all_fanin``, which the timer in OpenROAD does not have. The register behind each output is now found
   with ``get_fanin -startpoints_only -only_cells``, and edges.py fails unless it is exactly one register.
+- **AVSS on its bond wire alone.** Once the drawn monostables and gate reference were in, the tile power
+  bench's time step collapsed on AVSS at the reset's edge at 50 ns at tt. The chip's ground had no
+  capacitance to the board but through its bond wire. The tile benches now give the die 1.5 pF to the
+  package's ground paddle, and the run passes.
