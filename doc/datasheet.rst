@@ -453,7 +453,11 @@ Records
 the inl bench at half its step at tt and slow_cold, then runs the model over 100 charges from 0.2 to
 20 pC and over 1 to 100 photoelectrons with the block figures of tt, and writes build/records/.
 doc/transfer.png and doc/timing.png are copies of its plots. The records below are from one run of
-``make records`` on the present benches.
+``make records`` on the channel before its regulator moved from the monostable into the gate reference,
+and were not made again since. That move leaves the signal path as it was, and the CI figures of the
+rows that these records stand beside (inl, model_gain, gain, delay and walk) moved by at most 0.01 of
+their printed digits. ``make records`` now also runs tile_crosstalk without the decoupling at tt
+(tile_crosstalk_bare), whose figures are in Three-channel tile.
 
 .. list-table:: INL of the inl bench in the clean-clone CI run and at half its step in make records (inl_fine), extracted core
    :header-rows: 1
@@ -823,8 +827,9 @@ Notes on the figures:
 - The loop benches read the loop gain from each amplifier's error voltage, because the loops close
   inside their cells. While designing, a true break at the input pair in a flattened copy of the
   integrator gave phase margins about 8 degrees lower (81 deg at tt, 77 deg at fast_hot), and within 3
-  degrees for the buffer. Those copies are not kept as benches. The monostable's regulator is driven by a
-  current into its reference node, with 100 kOhm and 5 pF on RMONO.
+  degrees for the buffer. Those copies are not kept as benches. The regulator that holds RMONO, now in
+  the gate reference, is driven by a current into its reference node, with 100 kOhm and 5 pF on RMONO.
+  The locked row monostable_pm still names the monostable, where that loop lived before.
 - The offset row is judged on the comparator's schematic, as the specification asks. The offset bench
   builds the board, the bias, the divider, the schematic comparator (comparator_schematic, which make
   writes from the xschem netlist under its own name), the integrator held in reset and the extracted
@@ -840,7 +845,8 @@ Notes on the figures:
   capacitance, and with the floating nets the benches ran three times slower. signoff/pending lists this.
 - The blocks' shortest benches at four crossings of the ranges (ss at 3.0 V and -20 C, ff at 3.0 V and
   85 C, and each process with the other end's passives) met every row on the extracted core
-  (``make crossings``). doc/crossings.rst has the figures.
+  (``make crossings``). doc/crossings.rst has the figures. Those runs were made before the regulator
+  moved from the monostable into the gate reference, and were not made again.
 
 Droop
 ~~~~~
@@ -941,6 +947,98 @@ build/layout/, and doc/layout.png, doc/monostable.png and doc/gate_reference.png
 
 The drawn cells take 18609 um2 (comparator, monostable and gate reference), beside the sequencer's
 22775 um2 die from the flow.
+
+Three-channel tile
+------------------
+
+spice/tile.spice places three channels beside each other on one gate resistor, as the reference design
+did on its three-channel chip. Each channel keeps its own bias, comparator, monostable, integrator,
+sample-and-hold and level shifters (channel_core), and one gate reference beside channel A holds the
+shared RMONO pin at VDD/3 and sends each monostable its own 2.75 uA IDIS. The reference takes its tail
+current from channel A's bias, so the tile needs channel A powered for any channel to gate. It sends
+currents and never a gate voltage, so a channel's edges and the wire to it do not move another
+channel's discharge current, and each monostable compares with its own VDD/3 divider, so no threshold
+line runs between channels. B's and C's bias outputs for a reference are tied to VDD, where they carry
+no current.
+
+The three sequencers (rtl/tile_sequencer.sv) share CLK, RST_N, STROBE, READ_REQ and CLEAR, and one busy
+line. A strobe is taken only while no channel is busy, by every channel whose gate is open, so that one
+CLEAR answers one strobe. A strobe that arrives while any channel waits for CLEAR is lost on every
+channel, which is the tile's dead time. A pedestal request likewise waits until no channel is busy.
+
+The analog part has VDD and AVSS, and the sequencers and the VDDD side of the level shifters have VDDD
+and DVSS, each pair with its own pads at channel B and rails of 0.2 Ohm to A and C. Each channel
+decouples its supply pairs on chip with cap_cmim units of 70 x 70 um (7.4 pF each), 88.8 pF (12 units)
+on VDD and AVSS and 29.6 pF (4 units) on VDDD and DVSS, and VCM to its own AVSS with 14.8 pF (2 units), so
+that VCM moves with the ground of the integrators that take it as their reference. The 18 units take
+about 0.09 mm2 a channel, more than the drawn cells and the sequencer together. The sizes come from
+estimates of the charge per edge and from the crosstalk bench with and without them, and no sweep of
+sizes was run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - IN_A, IN_B, IN_C
+     - in
+     - input network nodes, each pair of them separated by a VTH pin
+   * - VTH_A, VTH_B, VTH_C
+     - in
+     - thresholds, one per channel, with 100 nF on the board
+   * - VCM, RMONO
+     - in, analog
+     - shared input bias, and the one gate resistor of 100 kOhm to AVSS
+   * - OUT_A, OUT_B, OUT_C
+     - out
+     - held voltages into 15 pF each
+   * - HIT_x, PEDESTAL_x, GATE_FAULT_x
+     - out
+     - each channel's flags, as in the single channel
+   * - CLK, RST_N, STROBE, READ_REQ, CLEAR
+     - in
+     - shared 1.2 V logic
+   * - VDD, AVSS
+     - supply
+     - analog supply and ground
+   * - VDDD, DVSS
+     - supply
+     - the sequencers and the VDDD side of the level shifters
+
+Three benches judge the tile, each against rows of our own.
+
+- **tile_crosstalk** runs the analog tile with its logic nets set by the bench where the sequencers
+  would switch them, as the driven benches do. Every supply, IN, VTH and VCM comes through a bond wire of
+  0.5 Ohm and 1 nH, the die has 1.5 pF to the package's ground paddle, and neighbouring pads couple by
+  10 fF, IN to IN as well. The d_cosim bridges draw no supply current, so the bench adds each
+  sequencer's charge per clock edge and per output toggle from the routed design's power report as
+  current pulses on VDDD and DVSS, edge by edge in windows around each onset and each fall of SAMPLE and
+  as their mean current between them. It places 20 pC on A with B and C silent, then 20 pC on A with
+  2 pC on B and C at the same time, then 2 pC on B and C alone, each strobed 1 us later. No gate may open
+  on a channel without charge (tile_false_gates), B's and C's held 2 pC may move by at most 1 mV beside
+  the 20 pC event (tile_shift), and both must be taken in both runs, with a gate on GATE_N, the
+  integrator's step and OUT holding it (tile_taken), so that a lost event cannot read as no shift.
+- **tile_gate_match** runs a bias, the gate reference and three extracted monostables with CMP driven
+  through 1 kOhm, over 20 fixed-seed mismatch samples at tt. Channel A's gate length less the mean of
+  the three may have at most 1% sigma (tile_gate_match). The gate reference's own configuration,
+  signoff/gate_reference.toml, judges the spread of its three outputs alone (reference_spread, at most
+  0.5% sigma over 20 samples).
+- **tile_power** runs the whole tile with its three sequencers under one d_cosim, idle for 2 us, and adds
+  three times the sequencer's idle power from the flow's report (141 uW each), printed on its own as
+  sequencer_power_mw. Each channel may draw at most 15 mW (tile_channel_power) and the tile 45 mW
+  (tile_power).
+
+.. TILE FIGURES
+
+At slow_cold no crosstalk run has finished. Three runs stopped before the first event after 8 to 13
+CPU-minutes, and a 0.3 us run took 0.17 s a time point, seven times as long as at tt, with Newton
+iterations that did not converge. We have not found the cause, so the crosstalk rows stand at tt and
+fast_hot and the corner is listed in signoff/pending.
+
+A shared pin is a shared failure. With RMONO open every channel's gate ends on its floor current after
+115 to 200 us and every strobe is refused with GATE_FAULT (Gate fault, above). With RMONO shorted every
+gate lasts 227 to 290 ns, so the tile goes nearly silent.
 
 Benches
 -------
@@ -1072,11 +1170,13 @@ Runs
 
    * - Figures
      - Run
-   * - Results, the model's gain at each corner, the sequencer's slacks
-     - ``make test`` (what CI runs): ``signoff run`` on signoff/apugate.toml and signoff/core.toml
+   * - Results, the model's gain at each corner, the sequencer's slacks, the tile's rows
+     - ``make test`` (what CI runs): ``signoff run`` on signoff/apugate.toml, signoff/core.toml and
+       signoff/gate_reference.toml
    * - Results table
      - ``python3 doc/results.py doc/datasheet.rst`` after that run
-   * - Block figures, transfer curve, walk, delay plot, hold noise, INL at half the step
+   * - Block figures, transfer curve, walk, delay plot, hold noise, INL at half the step, the tile's
+       crosstalk without decoupling
      - ``make records``
    * - Waveforms, input swing at 20 pC
      - ``make``
@@ -1092,4 +1192,6 @@ signoff/pending lists what stays open, with its reason. No row of the specificat
 items are these:
 
 - the floating rppd bodies of signoff's extraction, a limit of the tool;
-- the sequencer's timing on one extraction at both corners, without a KLayout DRC run.
+- the sequencer's timing on one extraction at both corners, without a KLayout DRC run;
+- the tile's crosstalk at slow_cold, where no run has finished, so its rows stand at tt and fast_hot;
+- the whole CI run's CPU time, above its budget of 100 CPU-minutes once the tile's crosstalk bench runs.
