@@ -1045,9 +1045,9 @@ Benches
 
 Each bench is a plain ngspice deck that signoff runs at each corner. The benches whose rows judge the
 logic with the analog keep the sequencer's RTL under d_cosim, with the bridges from the routed design:
-channel_gain, powerup, hold_droop and the model's channel run. The driven benches, inl, power, pileup,
-holdoff_2pc and holdoff_0p2pc, run with no clock and no XSPICE device, and set KEEP, SAMPLE and ARM
-themselves where the sequencer would. timing and noise hold the logic nets at fixed levels, and
+channel_gain, powerup, hold_droop, the model's channel run and tile_power. The driven benches, inl,
+power, pileup, holdoff_2pc, holdoff_0p2pc and tile_crosstalk, run with no clock and no XSPICE device,
+and set KEEP, SAMPLE and ARM themselves where the sequencer would. timing and noise hold the logic nets at fixed levels, and
 comparator_offset has no logic.
 
 - **Edges from the routed design.** flow/edges.py writes the bridges (spice/sequencer_edges.spice) and
