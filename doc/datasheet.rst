@@ -455,8 +455,8 @@ the inl bench at half its step at tt and slow_cold, then runs the model over 100
 doc/transfer.png and doc/timing.png are copies of its plots. The records below are from one run of
 ``make records`` on the channel before its regulator moved from the monostable into the gate reference,
 and were not made again since. That move leaves the signal path as it was, and the CI figures of the
-rows that these records stand beside (inl, model_gain, gain, delay and walk) moved by at most 0.01 of
-their printed digits. ``make records`` now also runs tile_crosstalk without the decoupling at tt
+rows that these records stand beside moved little with it: inl by at most 0.0002% FS, gain by under
+0.002 mV/pC, model_gain by at most 0.0005%, and delay and walk by under 0.1 ps. ``make records`` now also runs tile_crosstalk without the decoupling at tt
 (tile_crosstalk_bare), whose figures are in Three-channel tile.
 
 .. list-table:: INL of the inl bench in the clean-clone CI run and at half its step in make records (inl_fine), extracted core
@@ -551,7 +551,7 @@ the RTL or the routed sequencer.
      - Netlist
    * - inl
      - at most 1 % FS
-     - 0.01171
+     - 0.01168
      - fast_hot
      - extracted core
    * - delay
@@ -566,32 +566,32 @@ the RTL or the routed sequencer.
      - extracted core
    * - offset
      - at most 1.5 mV
-     - 0.917
+     - 0.7111
      - tt, sigma of 40 samples
      - schematic comparator, extracted monostable
    * - noise
      - at most 0.02 pC rms
-     - 0.00289
+     - 0.002886
      - fast_hot
      - extracted core
    * - droop
      - at most 5 uV/us
-     - 0.01027
-     - slow_cold temp=85
+     - 0.01083
+     - fast_hot temp=85
      - extracted core
    * - power
      - at most 15 mW
-     - 5.466
+     - 5.554
      - tt
      - extracted core
    * - inl_stretch (stretch)
      - at most 0.5 % FS
-     - 0.01171
+     - 0.01168
      - fast_hot
      - extracted core
    * - noise_stretch (stretch)
      - at most 0.01 pC rms
-     - 0.00289
+     - 0.002886
      - fast_hot
      - extracted core
    * - gain_tt
@@ -616,17 +616,17 @@ the RTL or the routed sequencer.
      - schematic
    * - monostable_pm
      - at least 60 deg
-     - 71.61
+     - 71.15
      - fast_hot
      - schematic
    * - startup
      - at most 20 us
-     - 0.8113
+     - 0.9287
      - slow_cold
      - schematic
    * - model_gain
      - at most 1 %
-     - 0.0453
+     - 0.0449
      - fast_hot
      - model, from block runs with the extracted core
    * - sequencer_bench
@@ -641,12 +641,12 @@ the RTL or the routed sequencer.
      - RTL
    * - flow_slack_slow
      - at least 0 ns
-     - 0.2703
+     - 0.2694
      - tt
      - routed sequencer
    * - flow_slack_fast
      - at least 0 ns
-     - 0.1147
+     - 0.113
      - tt
      - routed sequencer
    * - flow_violations
@@ -661,33 +661,43 @@ the RTL or the routed sequencer.
      - extracted core
    * - early_strobe
      - -2 to 2 mV
-     - 0.1881
+     - 0.185
      - fast_hot
      - extracted core
    * - strobe_latency
      - -2 to 2 mV
-     - -0.4591
+     - -0.4567
      - fast_hot
      - extracted core
    * - after_large
      - -2 to 2 mV
-     - 0.02819
+     - 0.02709
      - slow_cold
      - extracted core
    * - hit_settle
      - at most 1 mV
-     - 0.0004
-     - fast_hot
+     - 0.0004131
+     - slow_cold
      - extracted core
    * - gate_length
      - at least 1.7 us
-     - 1.823
+     - 1.794
      - fast_hot
      - extracted core
    * - gate_length_mismatch
      - at least 1.7 us
-     - 1.794
-     - fast_hot sample 39
+     - 1.779
+     - fast_hot sample 16
+     - extracted core
+   * - tile_gate_match
+     - at most 1 %
+     - 0.7208
+     - tt, sigma of 20 samples
+     - bias, extracted gate reference and three extracted monostables
+   * - gate_rmono_open
+     - at most 250 us
+     - 200.1
+     - slow_cold
      - extracted core
    * - integrator_ramp
      - -1.4 to 1.4 mV/us
@@ -696,7 +706,7 @@ the RTL or the routed sequencer.
      - schematic
    * - integrator_ramp_mismatch
      - at most 4 mV/us
-     - 1.671
+     - 1.545
      - tt, sigma of 40 samples
      - schematic
    * - pedestal_served
@@ -706,17 +716,17 @@ the RTL or the routed sequencer.
      - extracted core
    * - pileup_50ns
      - -2 to 2 mV
-     - 0.001
+     - 0.002
      - slow_cold
      - extracted core
    * - pileup_300ns
      - -2 to 2 mV
-     - 0.001
+     - 0.002
      - slow_cold
      - extracted core
    * - pileup_600ns
      - -2 to 2 mV
-     - -0.065
+     - -0.066
      - fast_hot
      - extracted core
    * - pileup_600ns_taken
@@ -731,12 +741,12 @@ the RTL or the routed sequencer.
      - extracted core
    * - holdoff_2pc_minus2ns
      - -2 to 2 mV
-     - -0.129
+     - -0.128
      - fast_hot
      - extracted core
    * - holdoff_2pc_0ns
      - -2 to 2 mV
-     - -0.132
+     - -0.134
      - fast_hot
      - extracted core
    * - holdoff_2pc_plus5ns
@@ -746,7 +756,7 @@ the RTL or the routed sequencer.
      - extracted core
    * - holdoff_2pc_plus100ns
      - -2 to 2 mV
-     - -0.11
+     - -0.112
      - fast_hot
      - extracted core
    * - holdoff_2pc_plus5ns_taken
@@ -766,7 +776,7 @@ the RTL or the routed sequencer.
      - extracted core
    * - holdoff_0p2pc_minus2ns
      - -2 to 2 mV
-     - -0.116
+     - -0.115
      - fast_hot
      - extracted core
    * - holdoff_0p2pc_0ns
@@ -796,7 +806,7 @@ the RTL or the routed sequencer.
      - extracted core
    * - powerup_held
      - -2 to 2 mV
-     - -0.007
+     - -0.006
      - slow_cold
      - extracted core
    * - powerup_hit
@@ -814,11 +824,41 @@ the RTL or the routed sequencer.
      - 49.15
      - tt
      - extracted core
+   * - tile_false_gates
+     - at most 0
+     - 0
+     - tt
+     - tile of three channels, extracted cores
+   * - tile_shift
+     - -1 to 1 mV
+     - -0.07201
+     - fast_hot
+     - tile of three channels, extracted cores
+   * - tile_taken
+     - at least 2
+     - 2
+     - tt
+     - tile of three channels, extracted cores
+   * - tile_power
+     - at most 45 mW
+     - 16.8
+     - tt
+     - tile of three channels, extracted cores, sequencers from the flow's report
+   * - tile_channel_power
+     - at most 15 mW
+     - 5.691
+     - tt
+     - tile of three channels, extracted cores, sequencers from the flow's report
    * - core_delay
      - at most 10 ns
      - 4.863
      - slow_cold temp=85
      - extracted core alone
+   * - reference_spread
+     - at most 0.5 %
+     - 0.2434
+     - tt, sigma of 20 samples
+     - extracted gate reference alone
 
 .. END RESULTS
 
@@ -839,7 +879,12 @@ Notes on the figures:
   The extraction lists each of the pair's 16 fingers and each load segment as a device, and the kit's
   mismatch model draws W and L once for each device without scaling by area, so that part of the
   mismatch averages down by about the square root of the finger count. The previous bench, with every
-  block a schematic, read 0.97 mV on these seeds, since its seeds fell on more devices.
+  block a schematic, read 0.97 mV on these seeds, since its seeds fell on more devices. The row read
+  0.92 mV until the bias gained its output for the gate reference. The bias's two new devices stand
+  ahead of the comparator in the deck and move which draw falls on which device, and the same seeds
+  now give 0.71 mV. With the old bias in a copy of the deck, made while designing, they gave 0.917 mV
+  again, so the comparator itself did not change. The 0.71 mV on the extracted comparator above is
+  from the old bias.
 - The channel benches simulate signoff's extraction of the drawn cells less one floating net for each
   rppd, which holds that resistor's body and its capacitance. The kit's rppd model carries that
   capacitance, and with the floating nets the benches ran three times slower. signoff/pending lists this.
@@ -1029,7 +1074,51 @@ Three benches judge the tile, each against rows of our own.
   sequencer_power_mw. Each channel may draw at most 15 mW (tile_channel_power) and the tile 45 mW
   (tile_power).
 
-.. TILE FIGURES
+The figures below are from the clean-clone CI run, with the comparator, the monostables and the gate
+reference extracted and the other blocks as schematics. Each gate lasted 1.969 us on A, B and C alike at
+tt in a crosstalk run while designing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - fast_hot
+     - Row
+   * - gates opened on a channel without charge
+     - 0
+     - 0
+     - tile_false_gates, at most 0
+   * - B's and C's held 2 pC beside 20 pC on A, less alone (mV)
+     - -0.066 / -0.066
+     - -0.072 / -0.072
+     - tile_shift, -1 to 1 mV
+   * - B's and C's events taken in both runs
+     - 2
+     - 2
+     - tile_taken, at least 2
+   * - A's 20 pC events taken
+     - 2
+     - 2
+     -
+   * - A's gate less the mean of three, sigma of 20 samples
+     - 0.72%
+     -
+     - tile_gate_match, at most 1%
+   * - the reference's output A less the mean, sigma of 20 samples
+     - 0.24%
+     -
+     - reference_spread, at most 0.5%
+   * - power of A (with the gate reference) / B / C, each with its sequencer (mW)
+     - 5.691 / 5.555 / 5.554
+     -
+     - tile_channel_power, at most 15 mW
+   * - tile power, of which the sequencers from the flow's report (mW)
+     - 16.80, of which 0.42
+     -
+     - tile_power, at most 45 mW
+
+.. TILE RECORD
 
 At slow_cold no crosstalk run has finished. Three runs stopped before the first event after 8 to 13
 CPU-minutes, and a 0.3 us run took 0.17 s a time point, seven times as long as at tt, with Newton
@@ -1081,86 +1170,96 @@ comparator_offset has no logic.
   FS of INL (Records).
 
 The table gives each bench's CPU time at each corner, in seconds, summed over its ngspice processes
-(temperatures and samples included). Both columns are clean-clone CI runs of ``bash .ci/run`` on this
-machine with nothing else running, before on e95b9a2, the commit before the edges came from one file,
-and after on the present benches. ngspice here prints no CPU time, so a sampler read each ngspice
-process's CPU time from /proc every half second during the runs, keyed by its run folder. The benches
-that did not change, comparator_offset, gate_length, model and hold_droop, took about 20% more CPU in
-the run before (from -4 to 38%), so the machine ran slower then, and a bench's change reads best against
-theirs. inl takes about 1.6 times its CPU for reltol 1e-5 and the 5 ns cap (172 s against 107 s at tt,
-in single runs while designing).
+(temperatures and samples included), tt / slow_cold / fast_hot. Both columns are clean-clone CI runs of
+``bash .ci/run`` on this machine with nothing else running, the first on 260ff23, the channel before the
+gate reference and the tile, and the second on the present design. ngspice here prints no CPU time, so a
+sampler read each ngspice process's CPU time from /proc every half second during the runs, keyed by its
+run folder. It started about three minutes into the first run, and runs shorter than a few seconds are
+left out of both. The channel benches, whose decks did not change, took from 15% less to 40% more CPU in
+the second run, so the machine's speed moved between the runs as it had before.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Simulated
-     - Before, tt / slow_cold / fast_hot
-     - After, tt / slow_cold / fast_hot
+     - 260ff23
+     - Present
    * - inl
      - 26.1 us
-     - 137 / 220 / 139
-     - 208 / 328 / 191
+     - 234 / 364 / 229
+     - 238 / 376 / 224
    * - channel_gain
      - 24.3 us
-     - 204 / 338 / 209
-     - 184 / 274 / 182
+     - 194 / 293 / 187
+     - 209 / 320 / 201
    * - pileup
      - about 17 us
-     - 99 / 155 / 91
-     - 74 / 108 / 69
+     - 108 / 143 / 90
+     - 92 / 125 / 87
    * - holdoff_2pc
      - about 31 us
-     - 161 / 312 / 155
-     - 122 / 225 / 127
+     - 166 / 251 / 159
+     - 159 / 251 / 153
    * - holdoff_0p2pc
      - about 32 us
-     - 174 / 293 / 200
-     - 147 / 238 / 133
+     - 180 / 266 / 157
+     - 174 / 268 / 165
    * - powerup
      - 38.1 us
-     - 176 / 283 / 176
-     - 136 / 238 / 149
+     - 154 / 247 / 150
+     - 164 / 268 / 159
    * - hold_droop, at 85 C
      - 226 us
-     - 161 / 143 / 160
-     - 134 / 149 / 135
+     - 151 / 148 / 151
+     - 150 / 154 / 163
    * - timing, three temperatures
      - 5 x 150 ns each
-     - 121 / 103 / 110
-     - 90 / 90 / 77
+     - 81 / 90 / 102
+     - 113 / 115 / 96
    * - model
      - blocks and 7.1 us
-     - 207 / 291 / 200
-     - 171 / 235 / 160
-   * - power
-     - 5 us, then 2 us
-     - 7
-     - 5
-   * - noise
-     - op, .noise and .ac
-     - 6 / 8 / 4
-     - 12 / 6 / 3
+     - 181 / 251 / 165
+     - 211 / 270 / 189
    * - comparator_offset, 40 samples at tt
      - 6 us or less
-     - 197
-     - 143
+     - 199
+     - 187
    * - gate_length, 40 samples at fast_hot and nominal
      - 4 us
-     - 3 / 4 / 134
-     - 4 / 3 / 102
-   * - all ngspice runs of signoff/apugate.toml's rows
-     -
-     - 5428 (90 minutes)
-     - 4687 (78 minutes)
+     - 3 / 3 / 113
+     - 115 at fast_hot
+   * - gate_fault, RMONO open and shorted
+     - up to 250 us
+     - 
+     - 18 / 19 / 16
+   * - tile_crosstalk, tt and fast_hot
+     - 9.9 us
+     - 
+     - 946 / - / 922
+   * - tile_gate_match, 20 samples at tt
+     - 4 us
+     - 
+     - 245
+   * - tile_power, at tt
+     - 2 us
+     - 
+     - 140
+   * - the divider fault's model run
+     - blocks and 7.1 us
+     - 192
+     - 179
+   * - all ngspice runs that the sampler saw
+     - 
+     - 5491 (92 minutes)
+     - 8269 (138 minutes)
 
-The whole clean-clone CI took 19 min 55 s of wall time and 104.3 CPU-minutes before, and 17 min 10 s
-and 90.5 CPU-minutes after (by /usr/bin/time), on eight cores, and ended SIGNOFF PASS on both
-configurations each time. The run that landed e95b9a2 had taken 14 min 54 s and 79.5 CPU-minutes on
-an earlier day, which shows how far this machine's speed moves between runs. A later clean-clone run
-of d828c00, after the driven benches' event steps moved into shared files, gave the same figures to
-every printed digit in 23 min 12 s and 120.9 CPU-minutes. Every bench, changed or not, took about
-30% more CPU than in the run after, and the run is above the 100 CPU-minutes of CI's budget.
+The whole clean-clone CI took 19 min 46 s of wall time and 104.0 CPU-minutes on 260ff23, and 33 min 30 s
+and 147.2 CPU-minutes on the present design (by /usr/bin/time), on eight cores, and ended SIGNOFF PASS on
+every configuration each time. Earlier runs of 260ff23's content had taken 90.5 and 120.9 CPU-minutes.
+The tile's benches add about 38 CPU-minutes, of which tile_crosstalk takes 31, and the run is 47
+CPU-minutes above CI's budget of 100 (signoff/pending, ci_cpu_budget). On a machine of two cores it
+would take at least 74 minutes, half its CPU time.
 
 Runs
 ----
