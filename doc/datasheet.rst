@@ -1118,7 +1118,11 @@ tt in a crosstalk run while designing.
      -
      - tile_power, at most 45 mW
 
-.. TILE RECORD
+We ran tile_crosstalk once without the decoupling at tt, outside CI (``make records``, record
+tile_crosstalk_bare, on the present design). It opened no false gate and took every event, and B's and
+C's held 2 pC moved by -0.116 mV beside the 20 pC event, against -0.066 mV with the decoupling. The
+bench therefore sees the coupling that it bounds, and the decoupling removes about 40% of it. The rest
+comes through the bond wires, VCM and the pads, and stays 15 times inside the row's limit of 1 mV.
 
 At slow_cold no crosstalk run has finished. Three runs stopped before the first event after 8 to 13
 CPU-minutes, and a 0.3 us run took 0.17 s a time point, seven times as long as at tt, with Newton
