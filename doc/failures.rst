@@ -300,6 +300,12 @@ Tile
 - **Clock charge doubled between windows.** The mean current that stands in for the clock's triangles
   between windows was first their peak times their width over half a period, twice the triangles'
   charge. Runs before the fix drew 0.71 mA instead of 0.35 mA there.
+- **No crosstalk run at slow_cold.** Three runs at slow_cold did not reach the first event at 1.2 us. The
+  first, with the clock's mean current doubled, was stopped at 1.1 us after 8.3 CPU-minutes, and the
+  second before 1.2 us after 13.4 CPU-minutes. A third of 0.3 us took 380 CPU seconds for 1682 time
+  points, 0.17 s a point against 0.025 s at tt, and ngspice reported Newton iterations without
+  convergence 50 ns into it, so at -20 C the cost is in each point's iterations, not in the bond wires'
+  ringing. The cause is not found, and the crosstalk rows stand at tt and fast_hot (signoff/pending).
 - **AVSS on its bond wire alone.** Once the drawn monostables and gate reference were in, the tile power
   bench's time step collapsed on AVSS at the reset's edge at 50 ns at tt. The chip's ground had no
   capacitance to the board but through its bond wire. The tile benches now give the die 1.5 pF to the
