@@ -129,7 +129,7 @@ test: all
 # the longest first. The drawn cells are simulated as extracted and the others from their schematics.
 # results.txt keeps every run's figures or its failure, and the target fails once all have run if a run
 # failed or its deck does not exist.
-CROSSINGS := ss_cold ff_hot_low ss_passives_fast ff_passives_slow
+CROSSINGS := ss_cold ff_hot_low ss_passives_fast ff_passives_slow ff_cold_high
 CROSSINGS_HOT := ff_hot_low ff_passives_slow
 CROSSING_BENCHES := channel_gain bias_startup timing comparator_offset integrator_loop buffer_loop monostable_loop gate_length
 CROSSING_RUNS := $(BUILD)/crossings

@@ -60,17 +60,18 @@ Event
   leaves HIT standing until CLEAR rises again. A rising edge while no result waits does nothing and is
   not kept for a later result. CLEAR's high and low levels must each last longer than one clock period.
 - **Re-arm.** ARM is the synchronised gate held one more cycle, so reset waits for the sequencer. The
-  monostable ignores comparator edges while RESET_N is high and for a hold-off after it falls, 570 ns at
-  tt, 766 ns at slow_cold and 404 ns at fast_hot (gate_length, extracted core), so a following hit is
-  either taken whole or not at all. The hold-off is made from the bias current and follows its spread.
+  monostable ignores comparator edges while RESET_N is high and for a hold-off after it falls, 514 ns at
+  tt, 561 ns at slow_cold and 467 ns at fast_hot (gate_length, extracted core), so a following hit is
+  either taken whole or not at all. The hold-off runs C3 down from VDD to an inverter's trip with half
+  of IDIS, so like the gate it scales with RMONO and the cap_cmim corner and hardly with the supply.
 
 Pile-up and the hold-off's end
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A hit that comes soon after a gate is either not taken or held as a lone hit is. The pileup bench puts
 2 pC 50, 300 and 600 ns after the re-arm that ends an unstrobed 20 pC gate. The 50 and 300 ns hits fall
-inside the hold-off at every corner and are not taken. The 600 ns hit is taken at tt and fast_hot, where
-the row pileup_600ns_taken requires it, and falls inside the 766 ns hold-off at slow_cold.
+inside the hold-off at every corner and are not taken. The 600 ns hit comes after the hold-off at every
+corner and must be taken (row pileup_600ns_taken).
 
 The hold-off benches (holdoff_2pc and holdoff_0p2pc) test its end itself. Each measures the hold-off in
 its own run, from the fall of RESET_N to the rise of the monostable's enable, and places a hit 10 ns and
@@ -82,7 +83,7 @@ What the circuit did is what counts. A case is taken only where its gate opened 
 integrator held at least half of the lone hit's step when SAMPLE fell, and OUT is read after every case,
 taken or not, against the lone hit. A case that is not taken therefore reads the last held value, within
 a few microvolts of the lone hit, and a case held in part reads the charge that it lost. The hits 5 and
-100 ns after the end, and pileup's 600 ns hit at tt and fast_hot, must be taken, and have rows of their
+100 ns after the end, and pileup's 600 ns hit, must be taken, and have rows of their
 own. The benches place the sequencer's edges themselves, so whether the sequencer takes a strobe after
 such a gate is judged on the RTL. tests/sequencer_tb.sv places hits 50, 300 and 600 ns after the re-arm
 and around the end of the hold-off on the model, and checks that HIT rises exactly when the synchronised
@@ -100,20 +101,20 @@ The figures below are from the clean-clone CI run (extracted core).
      - slow_cold
      - fast_hot
    * - hold-off (ns)
-     - 570
-     - 766
-     - 404
+     - 515
+     - 562
+     - 467
    * - 2 pC, -10 / -2 / 0 / +5 / +100 ns (mV)
-     - 0.000 (not taken) / -0.06 / -0.06 / -0.08 / -0.08
-     - 0.001 (not taken) / -0.03 / -0.04 / -0.05 / -0.06
-     - 0.000 (not taken) / -0.13 / -0.13 / -0.14 / -0.11
+     - 0.000 (not taken) / -0.07 / -0.08 / -0.09 / -0.08
+     - 0.001 (not taken) / -0.06 / -0.07 / -0.08 / -0.07
+     - 0.001 (not taken) / -0.08 / -0.09 / -0.10 / -0.09
    * - 0.2 pC, -10 / -2 / 0 / +5 / +100 ns (mV)
-     - -0.04 / -0.05 / -0.06 / -0.07 / -0.07
-     - -0.02 / -0.03 / -0.04 / -0.05 / -0.06
-     - -0.10 / -0.12 / -0.13 / -0.13 / -0.10
+     - -0.06 / -0.06 / -0.07 / -0.08 / -0.08
+     - -0.05 / -0.06 / -0.07 / -0.08 / -0.07
+     - -0.06 / -0.07 / -0.08 / -0.09 / -0.08
    * - pileup, 2 pC 50 / 300 / 600 ns after the re-arm (mV)
      - 0.000 / 0.000 (not taken) / -0.06
-     - 0.001 / 0.001 / 0.000 (not taken)
+     - 0.002 / 0.002 (not taken) / -0.06
      - 0.000 / 0.000 (not taken) / -0.07
 
 Pedestal
@@ -125,6 +126,14 @@ itself PEDESTAL_DELAY cycles later (a parameter of rtl/sequencer.sv, 40 by defau
 flagged by HIT with PEDESTAL high. If no gate opens within 4 cycles the request is dropped. External
 strobes are ignored from READ_TRIG until the pedestal is held or dropped. A real hit that lands inside
 a pedestal's gate is held as the pedestal.
+
+A request made during a gate is served once the gate has closed. READ_TRIG then rises 39 cycles
+(975 ns) after ARM falls, and must find the monostable's hold-off over. The hold-off is longest with the
+supply high, cold and wcs passives, a crossing that no sign-off corner holds, so signoff/pedestal.toml
+runs the trigger there at ff, tt and ss over 12 fixed-seed mismatch samples each (bench
+pedestal_trigger, bias, gate reference, extracted comparator and monostable, and the level shifters).
+Every sample opens its gate, and READ_TRIG comes at least 400 ns after the hold-off has ended (rows
+pedestal_trigger_gate and pedestal_trigger_margin).
 
 While the gate is open with no charge, the integrator's offset drives a current through the divider into
 Cf, so INT ramps and the held value depends on the strobe latency. The rule for the readout is therefore
@@ -142,7 +151,9 @@ gate) is refused, and GATE_FAULT rises. It stands until a rising edge of CLEAR o
 a fault in the cycle of that edge is kept. The case it guards is an open RMONO. The gate reference then
 sends no current, and each monostable discharges its timing capacitor only with a floor current of about
 1.2% of IDIS from its own bias, so the gate ends after 156 us at tt, 200 us at slow_cold and 115 us at
-fast_hot instead of staying open (bench gate_fault, row gate_rmono_open). Meanwhile the integrator
+fast_hot instead of staying open (bench gate_fault, row gate_rmono_open). The hold-off after such a
+gate runs on the same floor current, about 41 us at tt (a run of gate_length with RMONO open, made while
+designing). Meanwhile the integrator
 ramps, and every strobe would otherwise be taken as a hit. With RMONO shorted to VSS the reference's
 output is limited by its diode to about eight times the nominal current, and every gate lasts 251 ns at
 tt, 290 ns at slow_cold and 227 ns at fast_hot. A strobe 0.1 to 0.25 us after a hit can still find such
@@ -254,9 +265,10 @@ the bias's figure includes the currents of its outputs.
      - 429 uA
    * - monostable
      - differentiator set path into an SR latch, C2 (2.42 pF) discharged by IDIS through an NMOS mirror
-       against its own VDD/3 divider, a floor current of about 1.2% of IDIS, the 500 ns hold-off, and
-       RESET_N from GATE, ARM and KEEP
-     - 24 uA
+       against its own VDD/3 divider, a floor current of about 1.2% of IDIS, the 500 ns hold-off with
+       C3 (0.36 pF) discharged by half of IDIS through a PMOS and an NMOS mirror, and RESET_N from GATE,
+       ARM and KEEP
+     - 27 uA
    * - gate_reference
      - VDD/3 divider, OTA with a 1 pF pole and a follower that hold RMONO at VDD/3, a PMOS diode of four
        units and three one-unit outputs of 2.75 uA each (IDIS), dummies at both ends
@@ -889,10 +901,10 @@ Notes on the figures:
 - The channel benches simulate signoff's extraction of the drawn cells less one floating net for each
   rppd, which holds that resistor's body and its capacitance. The kit's rppd model carries that
   capacitance, and with the floating nets the benches ran three times slower. signoff/pending lists this.
-- The blocks' shortest benches at four crossings of the ranges (ss at 3.0 V and -20 C, ff at 3.0 V and
-  85 C, and each process with the other end's passives) met every row on the extracted core
-  (``make crossings``). doc/crossings.rst has the figures. Those runs were made before the regulator
-  moved from the monostable into the gate reference, and were not made again.
+- The blocks' shortest benches at five crossings of the ranges (ss at 3.0 V and -20 C, ff at 3.0 V and
+  85 C, each process with the other end's passives, and ff at 3.6 V and -20 C with wcs passives) met
+  every row on the extracted core (``make crossings``, on the present design). doc/crossings.rst has
+  the figures.
 
 Droop
 ~~~~~
@@ -968,9 +980,9 @@ simulate, without the rppd bodies' own nets (signoff/pending, extracted_rppd_bod
      - 2723 um2
      - 230 fF
    * - monostable
-     - 73.3 x 130.9 um
-     - 9591 um2
-     - 260 fF
+     - 73.3 x 132.4 um
+     - 9701 um2
+     - 281 fF
    * - gate_reference
      - 100.1 x 62.9 um
      - 6295 um2
@@ -981,8 +993,9 @@ simulate, without the rppd bodies' own nets (signoff/pending, extracted_rppd_bod
   rppd strips in the order D A B B A A B B A D, four in series for each load. M3 with M4 and M5 with M6
   share one diffusion each.
 - In the monostable C2 is four equal cap_cmim squares in a 2 x 2 array, and MN1 sits beside MN2 in one
-  orientation, so the mirror that takes IDIS onto C2 matches. The floor current's PMOS sits in the PMOS
-  row. The timing comparator's divider is 33 rppd segments of 35 um, interleaved ABC CBA with a dummy at
+  orientation, so the mirror that takes IDIS onto C2 matches. The two units that take half of IDIS for
+  the hold-off sit beside them in the same orientation. The floor current's PMOS and the hold-off's PMOS
+  mirror sit in the PMOS row above, and the NMOS mirror that discharges C3 sits beside the bias diode. The timing comparator's divider is 33 rppd segments of 35 um, interleaved ABC CBA with a dummy at
   each end. A guard ring separates the timing comparator from the latch.
 - In the gate reference the diode's four units and the three outputs sit in one row, dummy, MP1A, MP2A,
   MP1B, MP2B, MP1C, MP2C, MP1D, dummy, so that the diode and the outputs share one centre, with output B
@@ -992,7 +1005,7 @@ simulate, without the rppd bodies' own nets (signoff/pending, extracted_rppd_bod
 The pictures are generated: ``make layout`` draws them from the GDS with layout/plot_layout.py into
 build/layout/, and doc/layout.png, doc/monostable.png and doc/gate_reference.png are copies of them.
 
-The drawn cells take 18609 um2 (comparator, monostable and gate reference), beside the sequencer's
+The drawn cells take 18719 um2 (comparator, monostable and gate reference), beside the sequencer's
 22775 um2 die from the flow.
 
 Three-channel tile
@@ -1012,6 +1025,9 @@ The three sequencers (rtl/tile_sequencer.sv) share CLK, RST_N, STROBE, READ_REQ 
 line. A strobe is taken only while no channel is busy, by every channel whose gate is open, so that one
 CLEAR answers one strobe. A strobe that arrives while any channel waits for CLEAR is lost on every
 channel, which is the tile's dead time. A pedestal request likewise waits until no channel is busy.
+Each monostable's hold-off runs on its own IDIS from the shared reference, as in the single channel, so
+READ_TRIG keeps the margin that signoff/pedestal.toml shows for one channel. No tile bench asks for a
+pedestal.
 
 The analog part has VDD and AVSS, and the sequencers and the VDDD side of the level shifters have VDDD
 and DVSS, each pair with its own pads at channel B and rails of 0.2 Ohm to A and C. Each channel
@@ -1171,18 +1187,21 @@ comparator_offset has no logic.
   edge held the step near a picosecond for three quarters of a channel run's time points. The clock's
   input bridge has one threshold at half of VDDD, so it never reads X, which Icarus had counted as a
   second rising edge. channel_gain also sets xtrtol=7.
-- **Step caps and tolerances.** timing and core_timing cap the step at 0.5 ns and gate_length at 4 ns.
+- **Step caps and tolerances.** timing and core_timing cap the step at 0.5 ns, pedestal_trigger at 1 ns
+  and gate_length at 4 ns.
   inl runs at reltol 1e-5 with a 5 ns cap, since at the sign-off's 1e-4 it held 20 pC 80 uV low, 0.003%
   FS of INL (Records).
 
 The table gives each bench's CPU time at each corner, in seconds, summed over its ngspice processes
 (temperatures and samples included), tt / slow_cold / fast_hot. Both columns are clean-clone CI runs of
 ``bash .ci/run`` on this machine with nothing else running, the first on 260ff23, the channel before the
-gate reference and the tile, and the second on the present design. ngspice here prints no CPU time, so a
-sampler read each ngspice process's CPU time from /proc every half second during the runs, keyed by its
-run folder. It started about three minutes into the first run, and runs shorter than a few seconds are
-left out of both. The channel benches, whose decks did not change, took from 15% less to 40% more CPU in
-the second run, so the machine's speed moved between the runs as it had before.
+gate reference and the tile, and the second on 986ec54, before the hold-off's sink moved to IDIS. ngspice
+here prints no CPU time, so a sampler read each ngspice process's CPU time from /proc every half second
+during the runs, keyed by its run folder. It started about three minutes into the first run, and runs
+shorter than a few seconds are left out of both. The channel benches, whose decks did not change, took
+from 15% less to 40% more CPU in the second run, so the machine's speed moved between the runs as it had
+before. signoff/pedestal.toml, added since, took 388 CPU-seconds over its 39 runs of pedestal_trigger, by
+/usr/bin/time on ``signoff run signoff/pedestal.toml`` alone while designing.
 
 .. list-table::
    :header-rows: 1
@@ -1190,7 +1209,7 @@ the second run, so the machine's speed moved between the runs as it had before.
    * - Bench
      - Simulated
      - 260ff23
-     - Present
+     - 986ec54
    * - inl
      - 26.1 us
      - 234 / 364 / 229
@@ -1276,8 +1295,8 @@ Runs
    * - Figures
      - Run
    * - Results, the model's gain at each corner, the sequencer's slacks, the tile's rows
-     - ``make test`` (what CI runs): ``signoff run`` on signoff/apugate.toml, signoff/core.toml and
-       signoff/gate_reference.toml
+     - ``make test`` (what CI runs): ``signoff run`` on signoff/apugate.toml, signoff/core.toml,
+       signoff/gate_reference.toml and signoff/pedestal.toml
    * - Results table
      - ``python3 doc/results.py doc/datasheet.rst`` after that run
    * - Block figures, transfer curve, walk, delay plot, hold noise, INL at half the step, the tile's

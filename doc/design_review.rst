@@ -121,10 +121,11 @@ Second review
    * - 4
      - A pedestal request waiting for a gate to end was served inside the monostable's hold-off and
        always dropped.
-     - READ_TRIG waits until the synchronised gate has been low for 40 cycles, which covers ARM and a
-       hold-off of up to about 900 ns.
-     - tests/sequencer_tb.sv (request pending at gate end, hold-off modelled, row sequencer_bench) and
-       channel_gain's pedestal asked for during an unstrobed gate (row pedestal_served).
+     - READ_TRIG waits until the synchronised gate has been low for 40 cycles, 975 ns after ARM falls,
+       which covers ARM and the hold-off.
+     - tests/sequencer_tb.sv (request pending at gate end, hold-off modelled, row sequencer_bench),
+       channel_gain's pedestal asked for during an unstrobed gate (row pedestal_served), and
+       signoff/pedestal.toml at the crossings where the hold-off is longest.
    * - 5
      - HIT did not tell a pedestal from an event, and strobes were accepted during a pedestal gate.
      - A PEDESTAL output, valid with HIT, is set only by the internal strobe. External strobes are
@@ -338,3 +339,8 @@ routed design no longer gave.
        runs at reltol 1e-5 with a 5 ns step cap.
      - inl at every corner, and the record inl_fine at tt and slow_cold at half that step
        (benches/records.toml, ``make records``), which the datasheet gives beside CI's figure.
+   * - 31
+     - At 3.6 V, -20 C and wcs passives the hold-off reached 1026 ns, past READ_TRIG, and pedestals
+       asked for during a gate were dropped.
+     - Half of IDIS discharges C3, so the hold-off scales with RMONO.
+     - signoff/pedestal.toml.

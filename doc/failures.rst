@@ -37,7 +37,23 @@ Monostable
 - **Gate glitch at power-up.** GATE glitched to 1 V during a fast supply ramp. A 20 fF capacitor on the
   latch holds it low.
 - **Mismatch of the timers.** The gate length varied by 1.8% sigma and the hold-off by 5% before the
-  mirrors and the hold-off's current sink were resized. They now vary by 0.8% and 1%.
+  mirrors and the hold-off's current sink were resized. They now vary by 0.8% and about 1.2%.
+- **Pedestal dropped inside the hold-off.** With VDD at 3.6 V, at -20 C and with wcs passives, a
+  pedestal asked for during a gate was dropped in 6 of 12 mismatch samples at ff and 2 of 12 at tt
+  (pedestal_trigger). The hold-off then ran C3 down from VDD with a tenth of the bias current, so it grew
+  with the supply, the cold and the wcs rppd and cap_cmim, to 932 to 1026 ns at ff, past READ_TRIG 975 ns
+  after RESET_N's fall. A first fix sank half of IDIS from C3 through two units of MN1 in series, which
+  held the hold-off at 545 to 555 ns there, but the sink's swing from triode to saturation at every
+  gate's opening lifted IDIS by 90 mV for about 200 ns and cut the gate by 1.3%, from 1.794 to 1.766 us
+  at fast_hot. Those two units now feed a PMOS mirror and an NMOS mirror, whose last device sinks from C3,
+  so C3's swing stays off IDIS. The gate is back to 1.794 us, and the hold-off is 467 to 566 ns at every
+  corner and crossing with a margin of at least 392 ns to READ_TRIG over 120 samples at ff.
+- **Time step at the end of the hold-off.** With the new sink, runs with a 4 ns step cap stopped with a
+  collapsed time step as the monostable's enable rose in 5 of 120 mismatch samples of pedestal_trigger
+  at ff_cold_high and 1 of 120 of gate_length at tt, against none of 120 each with the old sink. Any
+  change of a device or an option moved the failure to other samples, and we have not found its cause.
+  pedestal_trigger runs with a 1 ns cap, at which 240 samples at ff_cold_high and tt_cold_high all ran.
+  gate_length keeps its 4 ns, and its nominal runs and its 40 samples at fast_hot all run.
 
 Integrator
 ----------

@@ -8,6 +8,7 @@ CONFIGURATIONS = [
     ("apugate", ["signoff/apugate.limits.toml", "signoff/apugate.toml"], "build/signoff/apugate/spec/values.csv"),
     ("core", ["signoff/core.limits.toml"], "build/signoff/core/spec/values.csv"),
     ("gate_reference", ["signoff/gate_reference.limits.toml"], "build/signoff/gate_reference/spec/values.csv"),
+    ("pedestal", ["signoff/pedestal.toml"], "build/signoff/pedestal/spec/values.csv"),
 ]
 
 # What each bench simulates.
@@ -39,6 +40,7 @@ SOURCES = {
     "tile_crosstalk": "tile of three channels, extracted cores",
     "tile_power": "tile of three channels, extracted cores, sequencers from the flow's report",
     "reference_spread": "extracted gate reference alone",
+    "pedestal_trigger": "bias, level shifters, extracted comparator, monostable and gate reference",
 }
 
 

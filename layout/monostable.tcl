@@ -2,8 +2,9 @@
 # Finger width, length and fingers of every device, as in xschem/monostable.sch. A wide device is
 # drawn as two fingers with its output in the middle.
 array set size {
-  MB0 {4 2 1}  MB1 {2 2 1}  MB2 {4 2 1}  MB4 {4 2 1}
-  MFL {0.5 40 1} MN1 {2 16 1} MN2 {2 16 1} M1 {4 0.45 1}
+  MB0 {4 2 1}  MB1 {2 2 1}  MB2 {4 2 1}
+  MFL {0.5 40 1} MN1 {2 16 1} MN2 {2 16 1} MHS1 {2 16 1} MHS2 {2 16 1} M1 {4 0.45 1}
+  MHP1 {2 8 1} MHP2 {2 8 1} MHN1 {2 16 1} MHN2 {2 16 1}
   MCT {4 2 1}  MC1 {4 1 1}  MC2 {4 1 1}  MC3 {2 2 1}  MC4 {2 2 1}  MC5 {4 2 1}
   MC6 {4 2 1}  MC7 {1 0.45 1} MC8 {2 0.45 1} MC9 {1 0.45 1} MC10 {2 0.45 1}
   MDC {4 0.45 1} MS {2 0.45 1} MEN {2 0.45 1} MQ {1 0.45 1} PQ {0.5 1 1}
@@ -14,7 +15,7 @@ array set size {
   ME1 {0.5 0.45 1} ME2 {0.5 0.45 1} PE1 {2 0.45 1} PE2 {2 0.45 1}
 }
 # Square MIM sides and resistor units (width, length, units in series)
-array set side {C2 20.04 C3 13.48 C1 8.2 CPU 3.6}
+array set side {C2 20.04 C3 15.5 C1 8.2 CPU 3.6}
 array set resistor {RU {1 35 11} RD {0.5 9.625 4}}
 
 # START
@@ -430,27 +431,30 @@ set timing(t1) $t1
 set timing(t3) $t3
 set timing(t4) $t4
 
-# BIAS
-# MB1, MB0 and the hold-off's ten units in series, facing down.
-set right [columns 29.6 {n 32.4} {p 0} $gap {
-  MB1/- MB0/- MB4J/- MB4I/- MB4H/- MB4G/- MB4F/- MB4E/- MB4D/- MB4C/- MB4B/- MB4A/-
-}]
+# BIAS AND HOLD-OFF SINK
+# MB1 and MB0, then the sink of C3, MHN1 and MHN2, all facing down. HM runs on t3 and HC on t2.
+set right [columns 29.6 {n 32.4} {p 0} $gap {MB1/- MB0/- MHN1/- MHN2/-}]
 vss_rail 0 72.8 33.2
 tie MB0 0
-foreach {name i} {MB1 1 MB0 1 MB4J 0} {rail $name $i 33.2}
-set stack {MB4J MB4I MB4H MB4G MB4F MB4E MB4D MB4C MB4B MB4A}
-foreach a [lrange $stack 0 end-1] b [lrange $stack 1 end] {bridge $a 1 $b 0}
-foreach name [concat MB1 MB0 $stack] {riser [gate_via $name] [finger $name] $t0}
+tie MHN1 0
+foreach {name i} {MB1 1 MB0 1 MHN1 1 MHN2 0} {rail $name $i 33.2}
+foreach name {MB1 MB0} {riser [gate_via $name] [finger $name] $t0}
+foreach name {MHN1 MHN2} {riser [gate_via $name] [finger $name] $t3}
 riser [stripe_via MB1 0 inner] [expr {[stripe MB1 0] - 0.05}] $t1
-set bias(hc) [expr {[stripe MB4A 1] + 0.05}]
-riser [stripe_via MB4A 1 inner] $bias(hc) $t1
-track $t1 $bias(hc) [expr {$bias(hc) + 0.5}]
+set sink(hc) [expr {[stripe MHN2 1] - 0.1}]
+riser [stripe_via MHN2 1 inner] $sink(hc) $t2
+set sink(hm) [expr {[finger MHN2] - 2.0}]
 track $t0 [finger MB1] 72.8
+track $t3 [finger MHN1] [finger MHN2]
+track $t2 $sink(hc) $sink(hc)
+set sink(t2) $t2
+set sink(t3) $t3
 
 
 # DISCHARGE MIRROR
-# MN1 takes IDIS and MN2 discharges C2, both in one orientation. The floor device MFL lies in the PMOS
-# row above them, and takes PB from the timing block on Metal4.
+# MN1 takes IDIS, MN2 discharges C2, and MHS1 and MHS2 in series take IDIS/2 for C3's sink, all in
+# one orientation. The floor device MFL and the PMOS diode MHP1 with its copy MHP2 lie in the PMOS row
+# above them. MFL takes PB from the timing block on Metal4, and HM drops to the sink on Metal4.
 # The channel and the PMOS row follow the widest device of each row.
 proc tallest {units} {
   global size
@@ -458,24 +462,29 @@ proc tallest {units} {
   foreach unit $units {set w [expr {max($w, [lindex $size($unit) 0])}]}
   return $w
 }
-set t5 [expr {35.4 + [tallest {MN1 MN2}] + 1.0}]
+set t5 [expr {35.4 + [tallest {MN1 MN2 MHS1 MHS2}] + 1.0}]
 lassign [lmap k {2 1} {expr {$t5 + 0.5 * $k}}] t3 t4
-set edge [grid [expr {$t3 + 0.995 + [tallest {MFL}]}]]
+set edge [grid [expr {$t3 + 0.995 + [tallest {MFL MHP1 MHP2}]}]]
 set vdd [expr {$edge + 0.8}]
-set pmos [columns 1.0 [list p $edge] {n 0} 0.4 {MFL/-}]
-set nmos [columns 1.0 {p 0} {n 35.4} $gap {-/MN1 -/MN2}]
+set pmos [columns 1.0 [list p $edge] {n 0} 0.4 {MFL/- MHP1/- MHP2/-}]
+set nmos [columns 1.0 {p 0} {n 35.4} $gap {-/MN1 -/MN2 -/MHS1 -/MHS2}]
 
 # Supplies
 vdd_rail 0 72.8 $vdd
 rect nwell 0.35 [expr {$t3 + 0.2}] [expr {$pmos + 0.65}] [expr {$vdd + 1.45}]
-rail MFL 0 $vdd
-foreach name {MN1 MN2} {rail $name 0 34.2}
+foreach {name i} {MFL 0 MHP1 0 MHP2 0} {rail $name $i $vdd}
+foreach {name i} {MN1 0 MN2 0 MHS2 1} {rail $name $i 34.2}
 
-# IDIS, VC and PB
+# IDIS, VC, HP, HM and PB
 tie MN1 1
-riser [gate_via MN1 0 3.0] [expr {[finger MN1] + 3.0}] $t4
-riser [gate_via MN2 0 3.0] [expr {[finger MN2] + 3.0}] $t4
+foreach name {MN1 MN2 MHS1 MHS2} {riser [gate_via $name 0 3.0] [expr {[finger $name] + 3.0}] $t4}
 riser [stripe_via MN2 1 inner] [expr {[stripe MN2 1] + 0.05}] $t5
+bridge MHS1 1 MHS2 0
+riser [stripe_via MHS1 0 inner] [expr {[stripe MHS1 0] - 0.05}] $t5
+tie MHP1 1
+riser [stripe_via MHP1 1 inner] [expr {[stripe MHP1 1] + 0.05}] $t5
+riser [gate_via MHP2] [finger MHP2] $t5
+riser [stripe_via MHP2 1 inner] [expr {[stripe MHP2 1] + 0.05}] $t3
 riser [stripe_via MFL 1 inner] [expr {[stripe MFL 1] + 0.05}] $t4
 riser [gate_via MFL] [finger MFL] $t3
 set mirror(pb) 20.8
@@ -488,6 +497,11 @@ set mirror(vc) $timing(vc)
 track $t3 $mirror(pb) [finger MFL]
 track $t4 [expr {[finger MN1] + 3.0}] 72.655
 track $t5 $mirror(vc) [expr {[stripe MN2 1] + 0.05}]
+track $t5 [expr {[stripe MHS1 0] - 0.05}] [finger MHP2]
+track $t3 [expr {[stripe MHP2 1] + 0.05}] $sink(hm)
+v3 $sink(hm) $t3
+vwire m4 $sink(hm) $sink(t3) $t3
+v3 $sink(hm) $sink(t3)
 set mirror(t4) $t4
 set mirror(t5) $t5
 set mirror(vdd) $vdd
@@ -562,15 +576,15 @@ vwire m4 19.8 7.4 8.95
 v3 19.8 7.4
 track 7.4 19.8 23.0
 
-# C3 beside the hold-off, HC on the right
+# C3 beside the hold-off, HC on the right, rising on Metal4 to its sink
 set c3 [expr {$side(C3) / 2.0 + 0.6}]
-place C3 cap_cmim 61.3 [expr {0.86 + $c3}] w $side(C3) l $side(C3)
-top_plate [list [expr {61.3 + $c3 - 1.5}] 7.58 71.65 9.22] {69.1 7.7 71.5 9.1} {71.0 8.4}
-v4 $bias(hc) 8.4
-vwire m4 $bias(hc) 8.4 25.9
-v3 $bias(hc) 8.4
-v3 $bias(hc) 25.9
-track 8.4 [finger MH2] $bias(hc)
+place C3 cap_cmim 60.2 [expr {0.86 + $c3}] w $side(C3) l $side(C3)
+top_plate [list [expr {60.2 + $c3 - 1.5}] 7.58 71.65 9.22] {69.1 7.7 71.5 9.1} {71.0 8.4}
+v4 $sink(hc) 8.4
+vwire m4 $sink(hc) 8.4 $sink(t2)
+v3 $sink(hc) 8.4
+v3 $sink(hc) $sink(t2)
+track 8.4 [finger MH2] $sink(hc)
 rect m1 52 0 72.8 1.0
 rect m5 60.0 0.3 61.0 1.2
 stack 60.5 0.5 {4 3 2 1}

@@ -38,77 +38,6 @@ C {lab_pin.sym} 820 30 0 0 {name=l10 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 780 0 0 0 {name=l11 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 820 0 0 0 {name=l12 sig_type=std_logic lab=VDD}
 T {PMOS diode for the timing comparator and the floor} 840 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 0 0 0 {name=MB4A w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-ad=1.36p as=1.36p pd=8.68u ps=8.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 1620 -30 0 0 {name=l17 sig_type=std_logic lab=HC}
-C {lab_pin.sym} 1620 30 0 0 {name=l18 sig_type=std_logic lab=HS1}
-C {lab_pin.sym} 1580 0 0 0 {name=l19 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 1620 0 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {ten units of MB0 in series sink 0.95 uA from C3} 1640 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 0 0 0 {name=MB4B w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-ad=1.36p as=1.36p pd=8.68u ps=8.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 2020 -30 0 0 {name=l21 sig_type=std_logic lab=HS1}
-C {lab_pin.sym} 2020 30 0 0 {name=l22 sig_type=std_logic lab=HS2}
-C {lab_pin.sym} 1980 0 0 0 {name=l23 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 2020 0 0 0 {name=l24 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 0 0 0 {name=MB4C w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-ad=1.36p as=1.36p pd=8.68u ps=8.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 2420 -30 0 0 {name=l25 sig_type=std_logic lab=HS2}
-C {lab_pin.sym} 2420 30 0 0 {name=l26 sig_type=std_logic lab=HS3}
-C {lab_pin.sym} 2380 0 0 0 {name=l27 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 2420 0 0 0 {name=l28 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 0 0 0 {name=MB4D w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-ad=1.36p as=1.36p pd=8.68u ps=8.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 2820 -30 0 0 {name=l29 sig_type=std_logic lab=HS3}
-C {lab_pin.sym} 2820 30 0 0 {name=l30 sig_type=std_logic lab=HS4}
-C {lab_pin.sym} 2780 0 0 0 {name=l31 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 2820 0 0 0 {name=l32 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=MB4E w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-ad=1.36p as=1.36p pd=8.68u ps=8.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 20 270 0 0 {name=l33 sig_type=std_logic lab=HS4}
-C {lab_pin.sym} 20 330 0 0 {name=l34 sig_type=std_logic lab=HS5}
-C {lab_pin.sym} -20 300 0 0 {name=l35 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 20 300 0 0 {name=l36 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 300 0 0 {name=MB4F w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-ad=1.36p as=1.36p pd=8.68u ps=8.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 420 270 0 0 {name=l37 sig_type=std_logic lab=HS5}
-C {lab_pin.sym} 420 330 0 0 {name=l38 sig_type=std_logic lab=HS6}
-C {lab_pin.sym} 380 300 0 0 {name=l39 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 420 300 0 0 {name=l40 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 300 0 0 {name=MB4G w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-ad=1.36p as=1.36p pd=8.68u ps=8.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 820 270 0 0 {name=l41 sig_type=std_logic lab=HS6}
-C {lab_pin.sym} 820 330 0 0 {name=l42 sig_type=std_logic lab=HS7}
-C {lab_pin.sym} 780 300 0 0 {name=l43 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 820 300 0 0 {name=l44 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 300 0 0 {name=MB4H w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-ad=1.36p as=1.36p pd=8.68u ps=8.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 1220 270 0 0 {name=l45 sig_type=std_logic lab=HS7}
-C {lab_pin.sym} 1220 330 0 0 {name=l46 sig_type=std_logic lab=HS8}
-C {lab_pin.sym} 1180 300 0 0 {name=l47 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 1220 300 0 0 {name=l48 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 300 0 0 {name=MB4I w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-ad=1.36p as=1.36p pd=8.68u ps=8.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 1620 270 0 0 {name=l49 sig_type=std_logic lab=HS8}
-C {lab_pin.sym} 1620 330 0 0 {name=l50 sig_type=std_logic lab=HS9}
-C {lab_pin.sym} 1580 300 0 0 {name=l51 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 1620 300 0 0 {name=l52 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 300 0 0 {name=MB4J w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-ad=1.36p as=1.36p pd=8.68u ps=8.68u
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 2020 270 0 0 {name=l53 sig_type=std_logic lab=HS9}
-C {lab_pin.sym} 2020 330 0 0 {name=l54 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1980 300 0 0 {name=l55 sig_type=std_logic lab=IBIAS}
-C {lab_pin.sym} 2020 300 0 0 {name=l56 sig_type=std_logic lab=VSS}
 T {SUPPLY DIVIDER} 0 480 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=RU1A w=1e-6 l=35e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 570 0 0 {name=ls1 sig_type=std_logic lab=VDD}
@@ -554,10 +483,10 @@ C {lab_pin.sym} 20 4830 0 0 {name=l254 sig_type=std_logic lab=HC}
 C {lab_pin.sym} -20 4800 0 0 {name=l255 sig_type=std_logic lab=RSTI}
 C {lab_pin.sym} 20 4800 0 0 {name=l256 sig_type=std_logic lab=VDD}
 T {charges C3 while RESET_N is high} 40 4840 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 400 4800 0 0 {name=C3 model=cap_cmim w=13.48e-6 l=13.48e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 4800 0 0 {name=C3 model=cap_cmim w=15.5e-6 l=15.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 4770 0 0 {name=l257 sig_type=std_logic lab=HC}
 C {lab_pin.sym} 400 4830 0 0 {name=l258 sig_type=std_logic lab=VSS}
-T {0.27 pF, 0.95 uA takes it to the trip of MH1 in 540 ns} 440 4840 0 0 0.15 0.15 {}
+T {0.36 pF, IDIS/2 takes it to the trip of MH1 in 500 ns} 440 4840 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 4800 0 0 {name=MH1 w=0.5u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
@@ -622,4 +551,51 @@ C {lab_pin.sym} 420 5130 0 0 {name=l288 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 380 5100 0 0 {name=l289 sig_type=std_logic lab=RNI}
 C {lab_pin.sym} 420 5100 0 0 {name=l290 sig_type=std_logic lab=VDD}
 T {series PMOS of the NOR} 440 5140 0 0 0.15 0.15 {}
-
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 5100 0 0 {name=MHS1 w=2u l=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+ad=0.68p as=0.68p pd=4.68u ps=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 820 5070 0 0 {name=l291 sig_type=std_logic lab=HP}
+C {lab_pin.sym} 820 5130 0 0 {name=l292 sig_type=std_logic lab=HS}
+C {lab_pin.sym} 780 5100 0 0 {name=l293 sig_type=std_logic lab=IDIS}
+C {lab_pin.sym} 820 5100 0 0 {name=l294 sig_type=std_logic lab=VSS}
+T {two units of MN1 in series take IDIS/2, always saturated, so C3's swing never reaches IDIS} 840 5140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 5100 0 0 {name=MHS2 w=2u l=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+ad=0.68p as=0.68p pd=4.68u ps=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 1220 5070 0 0 {name=l295 sig_type=std_logic lab=HS}
+C {lab_pin.sym} 1220 5130 0 0 {name=l296 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1180 5100 0 0 {name=l297 sig_type=std_logic lab=IDIS}
+C {lab_pin.sym} 1220 5100 0 0 {name=l298 sig_type=std_logic lab=VSS}
+T {unit of MN1} 1240 5140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 5100 0 0 {name=MHP1 w=2u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+ad=0.68p as=0.68p pd=4.68u ps=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 1620 5070 0 0 {name=l299 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1620 5130 0 0 {name=l300 sig_type=std_logic lab=HP}
+C {lab_pin.sym} 1580 5100 0 0 {name=l301 sig_type=std_logic lab=HP}
+C {lab_pin.sym} 1620 5100 0 0 {name=l302 sig_type=std_logic lab=VDD}
+T {PMOS diode, turns the current round} 1640 5140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 5100 0 0 {name=MHP2 w=2u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+ad=0.68p as=0.68p pd=4.68u ps=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 2020 5070 0 0 {name=l303 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2020 5130 0 0 {name=l304 sig_type=std_logic lab=HM}
+C {lab_pin.sym} 1980 5100 0 0 {name=l305 sig_type=std_logic lab=HP}
+C {lab_pin.sym} 2020 5100 0 0 {name=l306 sig_type=std_logic lab=VDD}
+T {matched to MHP1} 2040 5140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 5100 0 0 {name=MHN1 w=2u l=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+ad=0.68p as=0.68p pd=4.68u ps=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 2420 5070 0 0 {name=l307 sig_type=std_logic lab=HM}
+C {lab_pin.sym} 2420 5130 0 0 {name=l308 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2380 5100 0 0 {name=l309 sig_type=std_logic lab=HM}
+C {lab_pin.sym} 2420 5100 0 0 {name=l310 sig_type=std_logic lab=VSS}
+T {NMOS diode of the sink, as long as MN1} 2440 5140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 5100 0 0 {name=MHN2 w=2u l=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+ad=0.68p as=0.68p pd=4.68u ps=4.68u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 2820 5070 0 0 {name=l311 sig_type=std_logic lab=HC}
+C {lab_pin.sym} 2820 5130 0 0 {name=l312 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2780 5100 0 0 {name=l313 sig_type=std_logic lab=HM}
+C {lab_pin.sym} 2820 5100 0 0 {name=l314 sig_type=std_logic lab=VSS}
+T {sinks IDIS/2 from C3, so the hold-off scales with C3 RMONO and not with the supply} 2840 5140 0 0 0.15 0.15 {}

@@ -65,11 +65,15 @@ The drawn cells are signed off by `signoff run signoff/core.toml` (comparator, m
 reference): zero DRC errors in the kit's deck, an LVS match, and the delay from threshold crossing to
 gate open of the extracted comparator and monostable. `signoff run signoff/gate_reference.toml` judges
 the gate reference alone, the spread of its three outputs (0.24% sigma over 20 samples, at most 0.5%).
+`signoff run signoff/pedestal.toml` runs the pedestal trigger with the supply at 3.6 V, at -20 C and with
+wcs passives, where the monostable's hold-off is longest, at ff, tt and ss over 12 mismatch samples
+each. Every sample opens the pedestal's gate, and READ_TRIG comes at least 400 ns after the hold-off
+has ended (at least 100 ns).
 
 | cell | width x height | area | script |
 |---|---|---|---|
 | comparator | 61.4 x 44.4 um | 2723 um2 | layout/comparator.tcl |
-| monostable | 73.3 x 130.9 um | 9591 um2 | layout/monostable.tcl |
+| monostable | 73.3 x 132.4 um | 9701 um2 | layout/monostable.tcl |
 | gate_reference | 100.1 x 62.9 um | 6295 um2 | layout/gate_reference.tcl |
 
 ## Three-channel tile
