@@ -199,7 +199,8 @@ Ports
    * - RMONO
      - analog
      - analog
-     - external resistor to VSS, 100 kOhm for a 2.0 us gate, held at VDD/3 by the gate reference
+     - external resistor to VSS, 100 kOhm for a 2.0 us gate, with at most 5 pF on the pin, held at VDD/3
+       by the gate reference
    * - OUT
      - out
      - analog
@@ -543,11 +544,15 @@ corner's own temperature. The rows delay and walk take the worst of -20, 27 and 
 Results
 -------
 
-Every row below is from ``signoff run signoff/apugate.toml`` and ``signoff run signoff/core.toml`` on a
-clean clone, at the corners tt (3.3 V, 27 C), slow_cold (ss, res, cap and hbt wcs, 3.0 V, -20 C) and
-fast_hot (ff, res, cap and hbt bcs, 3.6 V, 85 C). Delay and walk are the worst of -20, 27 and 85 C at
-each corner, and droop is taken at 85 C. Rows with samples are over 40 fixed-seed mismatch samples.
-Each row's worst is the value nearest its limit, and the last column says what the bench simulates: the
+Every row below is from ``signoff run`` on signoff/apugate.toml, signoff/core.toml,
+signoff/gate_reference.toml and signoff/pedestal.toml on a clean clone, at the corners tt (3.3 V, 27 C),
+slow_cold (ss, res, cap and hbt wcs, 3.0 V, -20 C) and fast_hot (ff, res, cap and hbt bcs, 3.6 V, 85 C),
+and for the pedestal trigger at ff, tt and ss with 3.6 V, -20 C and wcs passives. Delay and walk are the
+worst of -20, 27 and 85 C at each corner, and droop is taken at 85 C. Rows with samples are over 40
+fixed-seed mismatch samples, 20 for the tile's gate match and the reference's spread, and 12 for the
+pedestal trigger. The walk row is the spread of the delay from the threshold crossing to gate open.
+Against the pulse's onset the gate opens about 8 ns later at 1 pe than at 100 pe, since the pulse
+reaches the threshold 8.3 ns after its onset at 1 pe and 0.6 ns at 100 pe (model, tt). Each row's worst is the value nearest its limit, and the last column says what the bench simulates: the
 extracted comparator, monostable and gate reference with the other blocks as schematics, schematics
 alone, the model,
 the RTL or the routed sequencer.
@@ -883,6 +888,7 @@ Notes on the figures:
   degrees for the buffer. Those copies are not kept as benches. The regulator that holds RMONO, now in
   the gate reference, is driven by a current into its reference node, with 100 kOhm and 5 pF on RMONO.
   The locked row monostable_pm still names the monostable, where that loop lived before.
+- The offset sigma at tt reads 0.71 to 0.92 mV over two draws of 40 samples.
 - The offset row is judged on the comparator's schematic, as the specification asks. The offset bench
   builds the board, the bias, the divider, the schematic comparator (comparator_schematic, which make
   writes from the xschem netlist under its own name), the integrator held in reset and the extracted
@@ -1052,7 +1058,7 @@ sizes was run.
      - thresholds, one per channel, with 100 nF on the board
    * - VCM, RMONO
      - in, analog
-     - shared input bias, and the one gate resistor of 100 kOhm to AVSS
+     - shared input bias, and the one gate resistor of 100 kOhm to AVSS, with at most 5 pF on the pin
    * - OUT_A, OUT_B, OUT_C
      - out
      - held voltages into 15 pF each

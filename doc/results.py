@@ -44,6 +44,12 @@ SOURCES = {
 }
 
 
+# What a row's name leaves unsaid.
+LABELS = {
+    "walk": "walk after the threshold crossing",
+}
+
+
 class ResultsError(Exception):
     pass
 
@@ -115,7 +121,8 @@ def table(configurations):
                 raise ResultsError(f"the run of {config} has no value for row {row['name']}")
             where, value = worst(row, values[row["name"]])
             bench = row["figure"].split(".")[0]
-            name = row["name"] + (" (stretch)" if row.get("stretch") else "")
+            name = row["name"] + (f" ({LABELS[row['name']]})" if row["name"] in LABELS else "")
+            name += " (stretch)" if row.get("stretch") else ""
             lines += [
                 f"   * - {name}",
                 f"     - {limit_text(row)}",

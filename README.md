@@ -33,8 +33,8 @@ at tt, on the comparator's schematic as the specification asks.
 |---|---|---|---|---|
 | INL, 0.2 to 20 pC | at most 1% FS | 0.0117% FS | fast_hot | extracted core |
 | delay, threshold crossing to gate open, 1 pe | at most 10 ns | 4.84 ns | slow_cold at 85 C | extracted core |
-| walk, 1 to 100 pe | at most 6 ns | 2.12 ns | slow_cold at 85 C | extracted core |
-| threshold offset sigma on IN | at most 1.5 mV | 0.71 mV | tt, 40 samples | schematic comparator |
+| walk after the threshold crossing, 1 to 100 pe | at most 6 ns | 2.12 ns | slow_cold at 85 C | extracted core |
+| threshold offset sigma on IN | at most 1.5 mV | 0.71 to 0.92 mV over two draws of 40 samples | tt | schematic comparator |
 | input-referred noise, .noise estimate | at most 0.02 pC rms | 0.0029 pC rms | fast_hot | extracted core |
 | hold droop over 100 us at 85 C | at most 5 uV/us | 0.0108 uV/us | fast_hot at 85 C | extracted core |
 | quiescent power | at most 15 mW | 5.55 mW | tt | extracted core |
