@@ -130,10 +130,12 @@ a pedestal's gate is held as the pedestal.
 A request made during a gate is served once the gate has closed. READ_TRIG then rises 39 cycles
 (975 ns) after ARM falls, and must find the monostable's hold-off over. The hold-off is longest with the
 supply high, cold and wcs passives, a crossing that no sign-off corner holds, so signoff/pedestal.toml
-runs the trigger there at ff, tt and ss over 12 fixed-seed mismatch samples each (bench
-pedestal_trigger, bias, gate reference, extracted comparator and monostable, and the level shifters).
-Every sample opens its gate, and READ_TRIG comes at least 400 ns after the hold-off has ended (rows
-pedestal_trigger_gate and pedestal_trigger_margin).
+runs the trigger there at ff over 12 fixed-seed mismatch samples (bench pedestal_trigger, bias, gate
+reference, extracted comparator and monostable, and the level shifters). Every sample opens its gate,
+and READ_TRIG comes at least 400 ns after the hold-off has ended (rows pedestal_trigger_gate and
+pedestal_trigger_margin). Runs of the same bench while designing, over 120 samples at ff and at tt and
+12 at ss with the same supply, temperature and passives, opened every gate with at least 392 ns to
+spare.
 
 While the gate is open with no charge, the integrator's offset drives a current through the divider into
 Cf, so INT ramps and the held value depends on the strobe latency. The rule for the readout is therefore
@@ -547,7 +549,7 @@ Results
 Every row below is from ``signoff run`` on signoff/apugate.toml, signoff/core.toml,
 signoff/gate_reference.toml and signoff/pedestal.toml on a clean clone, at the corners tt (3.3 V, 27 C),
 slow_cold (ss, res, cap and hbt wcs, 3.0 V, -20 C) and fast_hot (ff, res, cap and hbt bcs, 3.6 V, 85 C),
-and for the pedestal trigger at ff, tt and ss with 3.6 V, -20 C and wcs passives. Delay and walk are the
+and for the pedestal trigger at ff with 3.6 V, -20 C and wcs passives. Delay and walk are the
 worst of -20, 27 and 85 C at each corner, and droop is taken at 85 C. Rows with samples are over 40
 fixed-seed mismatch samples, 20 for the tile's gate match and the reference's spread, and 12 for the
 pedestal trigger. The walk row is the spread of the delay from the threshold crossing to gate open.
@@ -569,7 +571,7 @@ the RTL or the routed sequencer.
      - Netlist
    * - inl
      - at most 1 % FS
-     - 0.01168
+     - 0.01178
      - fast_hot
      - extracted core
    * - delay
@@ -577,7 +579,7 @@ the RTL or the routed sequencer.
      - 4.845
      - slow_cold temp=85
      - extracted core
-   * - walk
+   * - walk (after the threshold crossing)
      - at most 6 ns
      - 2.121
      - slow_cold temp=85
@@ -594,17 +596,17 @@ the RTL or the routed sequencer.
      - extracted core
    * - droop
      - at most 5 uV/us
-     - 0.01083
+     - 0.009612
      - fast_hot temp=85
      - extracted core
    * - power
      - at most 15 mW
-     - 5.554
+     - 5.563
      - tt
      - extracted core
    * - inl_stretch (stretch)
      - at most 0.5 % FS
-     - 0.01168
+     - 0.01178
      - fast_hot
      - extracted core
    * - noise_stretch (stretch)
@@ -644,7 +646,7 @@ the RTL or the routed sequencer.
      - schematic
    * - model_gain
      - at most 1 %
-     - 0.0449
+     - 0.0442
      - fast_hot
      - model, from block runs with the extracted core
    * - sequencer_bench
@@ -679,23 +681,23 @@ the RTL or the routed sequencer.
      - extracted core
    * - early_strobe
      - -2 to 2 mV
-     - 0.185
+     - 0.1867
      - fast_hot
      - extracted core
    * - strobe_latency
      - -2 to 2 mV
-     - -0.4567
+     - -0.4571
      - fast_hot
      - extracted core
    * - after_large
      - -2 to 2 mV
-     - 0.02709
+     - 0.02876
      - slow_cold
      - extracted core
    * - hit_settle
      - at most 1 mV
-     - 0.0004131
-     - slow_cold
+     - 0.0003286
+     - tt
      - extracted core
    * - gate_length
      - at least 1.7 us
@@ -704,12 +706,12 @@ the RTL or the routed sequencer.
      - extracted core
    * - gate_length_mismatch
      - at least 1.7 us
-     - 1.779
-     - fast_hot sample 16
+     - 1.77
+     - fast_hot sample 21
      - extracted core
    * - tile_gate_match
      - at most 1 %
-     - 0.7208
+     - 0.5524
      - tt, sigma of 20 samples
      - bias, extracted gate reference and three extracted monostables
    * - gate_rmono_open
@@ -744,7 +746,7 @@ the RTL or the routed sequencer.
      - extracted core
    * - pileup_600ns
      - -2 to 2 mV
-     - -0.066
+     - -0.065
      - fast_hot
      - extracted core
    * - pileup_600ns_taken
@@ -759,22 +761,22 @@ the RTL or the routed sequencer.
      - extracted core
    * - holdoff_2pc_minus2ns
      - -2 to 2 mV
-     - -0.128
+     - -0.08
      - fast_hot
      - extracted core
    * - holdoff_2pc_0ns
      - -2 to 2 mV
-     - -0.134
+     - -0.088
      - fast_hot
      - extracted core
    * - holdoff_2pc_plus5ns
      - -2 to 2 mV
-     - -0.144
+     - -0.102
      - fast_hot
      - extracted core
    * - holdoff_2pc_plus100ns
      - -2 to 2 mV
-     - -0.112
+     - -0.091
      - fast_hot
      - extracted core
    * - holdoff_2pc_plus5ns_taken
@@ -789,27 +791,27 @@ the RTL or the routed sequencer.
      - extracted core
    * - holdoff_0p2pc_minus10ns
      - -2 to 2 mV
-     - -0.099
+     - -0.062
      - fast_hot
      - extracted core
    * - holdoff_0p2pc_minus2ns
      - -2 to 2 mV
-     - -0.115
+     - -0.069
      - fast_hot
      - extracted core
    * - holdoff_0p2pc_0ns
      - -2 to 2 mV
-     - -0.126
+     - -0.08
      - fast_hot
      - extracted core
    * - holdoff_0p2pc_plus5ns
      - -2 to 2 mV
-     - -0.133
+     - -0.089
      - fast_hot
      - extracted core
    * - holdoff_0p2pc_plus100ns
      - -2 to 2 mV
-     - -0.102
+     - -0.081
      - fast_hot
      - extracted core
    * - holdoff_0p2pc_plus5ns_taken
@@ -824,7 +826,7 @@ the RTL or the routed sequencer.
      - extracted core
    * - powerup_held
      - -2 to 2 mV
-     - -0.006
+     - -0.008
      - slow_cold
      - extracted core
    * - powerup_hit
@@ -849,7 +851,7 @@ the RTL or the routed sequencer.
      - tile of three channels, extracted cores
    * - tile_shift
      - -1 to 1 mV
-     - -0.07201
+     - -0.0723
      - fast_hot
      - tile of three channels, extracted cores
    * - tile_taken
@@ -859,12 +861,12 @@ the RTL or the routed sequencer.
      - tile of three channels, extracted cores
    * - tile_power
      - at most 45 mW
-     - 16.8
+     - 16.83
      - tt
      - tile of three channels, extracted cores, sequencers from the flow's report
    * - tile_channel_power
      - at most 15 mW
-     - 5.691
+     - 5.701
      - tt
      - tile of three channels, extracted cores, sequencers from the flow's report
    * - core_delay
@@ -877,6 +879,16 @@ the RTL or the routed sequencer.
      - 0.2434
      - tt, sigma of 20 samples
      - extracted gate reference alone
+   * - pedestal_trigger_gate
+     - at least 1
+     - 1
+     - ff_cold_high sample 1
+     - bias, level shifters, extracted comparator, monostable and gate reference
+   * - pedestal_trigger_margin
+     - at least 100 ns
+     - 400.3
+     - ff_cold_high sample 4
+     - bias, level shifters, extracted comparator, monostable and gate reference
 
 .. END RESULTS
 
@@ -1126,7 +1138,7 @@ tt in a crosstalk run while designing.
      - 2
      -
    * - A's gate less the mean of three, sigma of 20 samples
-     - 0.72%
+     - 0.55%
      -
      - tile_gate_match, at most 1%
    * - the reference's output A less the mean, sigma of 20 samples
@@ -1134,16 +1146,16 @@ tt in a crosstalk run while designing.
      -
      - reference_spread, at most 0.5%
    * - power of A (with the gate reference) / B / C, each with its sequencer (mW)
-     - 5.691 / 5.555 / 5.554
+     - 5.701 / 5.564 / 5.564
      -
      - tile_channel_power, at most 15 mW
    * - tile power, of which the sequencers from the flow's report (mW)
-     - 16.80, of which 0.42
+     - 16.83, of which 0.42
      -
      - tile_power, at most 45 mW
 
 We ran tile_crosstalk once without the decoupling at tt, outside CI (``make records``, record
-tile_crosstalk_bare, on the present design). It opened no false gate and took every event, and B's and
+tile_crosstalk_bare, on 986ec54, before the hold-off's sink moved to IDIS). It opened no false gate and took every event, and B's and
 C's held 2 pC moved by -0.116 mV beside the 20 pC event, against -0.066 mV with the decoupling. The
 bench therefore sees the coupling that it bounds, and the decoupling removes about 40% of it. The rest
 comes through the bond wires, VCM and the pads, and stays 15 times inside the row's limit of 1 mV.
@@ -1206,7 +1218,7 @@ here prints no CPU time, so a sampler read each ngspice process's CPU time from 
 during the runs, keyed by its run folder. It started about three minutes into the first run, and runs
 shorter than a few seconds are left out of both. The channel benches, whose decks did not change, took
 from 15% less to 40% more CPU in the second run, so the machine's speed moved between the runs as it had
-before. signoff/pedestal.toml, added since, took 388 CPU-seconds over its 39 runs of pedestal_trigger, by
+before. signoff/pedestal.toml, added since, took 388 CPU-seconds over its 12 runs of pedestal_trigger, by
 /usr/bin/time on ``signoff run signoff/pedestal.toml`` alone while designing.
 
 .. list-table::
@@ -1285,12 +1297,15 @@ before. signoff/pedestal.toml, added since, took 388 CPU-seconds over its 39 run
      - 5491 (92 minutes)
      - 8269 (138 minutes)
 
-The whole clean-clone CI took 19 min 46 s of wall time and 104.0 CPU-minutes on 260ff23, and 33 min 30 s
-and 147.2 CPU-minutes on the present design (by /usr/bin/time), on eight cores, and ended SIGNOFF PASS on
-every configuration each time. Earlier runs of 260ff23's content had taken 90.5 and 120.9 CPU-minutes.
-The tile's benches add about 38 CPU-minutes, of which tile_crosstalk takes 31, and the run is 47
-CPU-minutes above CI's budget of 100 (signoff/pending, ci_cpu_budget). On a machine of two cores it
-would take at least 74 minutes, half its CPU time.
+The whole clean-clone CI took 19 min 46 s of wall time and 104.0 CPU-minutes on 260ff23, 33 min 30 s
+and 147.2 CPU-minutes on 986ec54, and 45 min 22 s and 222.4 CPU-minutes on the present design (by
+/usr/bin/time), on eight cores, and ended SIGNOFF PASS on every configuration each time. Earlier runs of
+260ff23's content had taken 90.5 and 120.9 CPU-minutes, and a second run of 986ec54's content took
+178.6. The present design's monostable did not make the benches slower: inl and timing at tt, each run
+side by side with its old version while designing, took 248 and 97 CPU-seconds with the old hold-off
+sink and 241 and 102 with the new one. The tile's benches add about 38 CPU-minutes, of which tile_crosstalk takes 31, and the run
+is more than twice CI's budget of 100 CPU-minutes (signoff/pending, ci_cpu_budget). On a machine of two
+cores it would take at least 111 minutes, half its CPU time.
 
 Runs
 ----

@@ -46,7 +46,7 @@ SOURCES = {
 
 # What a row's name leaves unsaid.
 LABELS = {
-    "walk": "walk after the threshold crossing",
+    "walk": "after the threshold crossing",
 }
 
 

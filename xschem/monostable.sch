@@ -574,7 +574,7 @@ C {lab_pin.sym} 1620 5070 0 0 {name=l299 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1620 5130 0 0 {name=l300 sig_type=std_logic lab=HP}
 C {lab_pin.sym} 1580 5100 0 0 {name=l301 sig_type=std_logic lab=HP}
 C {lab_pin.sym} 1620 5100 0 0 {name=l302 sig_type=std_logic lab=VDD}
-T {PMOS diode, turns the current round} 1640 5140 0 0 0.15 0.15 {}
+T {PMOS diode, turns the current round, as long as the row beside MFL allows} 1640 5140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 5100 0 0 {name=MHP2 w=2u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}

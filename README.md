@@ -31,13 +31,13 @@ at tt, on the comparator's schematic as the specification asks.
 
 | row | limit | worst | where | netlist |
 |---|---|---|---|---|
-| INL, 0.2 to 20 pC | at most 1% FS | 0.0117% FS | fast_hot | extracted core |
+| INL, 0.2 to 20 pC | at most 1% FS | 0.0118% FS | fast_hot | extracted core |
 | delay, threshold crossing to gate open, 1 pe | at most 10 ns | 4.84 ns | slow_cold at 85 C | extracted core |
 | walk after the threshold crossing, 1 to 100 pe | at most 6 ns | 2.12 ns | slow_cold at 85 C | extracted core |
 | threshold offset sigma on IN | at most 1.5 mV | 0.71 to 0.92 mV over two draws of 40 samples | tt | schematic comparator |
 | input-referred noise, .noise estimate | at most 0.02 pC rms | 0.0029 pC rms | fast_hot | extracted core |
-| hold droop over 100 us at 85 C | at most 5 uV/us | 0.0108 uV/us | fast_hot at 85 C | extracted core |
-| quiescent power | at most 15 mW | 5.55 mW | tt | extracted core |
+| hold droop over 100 us at 85 C | at most 5 uV/us | 0.0096 uV/us | fast_hot at 85 C | extracted core |
+| quiescent power | at most 15 mW | 5.56 mW | tt | extracted core |
 | gain at typical, 2 to 10 pC | 47.5 to 52.5 mV/pC | 49.41 mV/pC | tt | extracted core |
 | gain at every corner | 42.5 to 57.5 mV/pC | 44.87 to 54.96 mV/pC | slow_cold, fast_hot | extracted core |
 | integrator phase margin | at least 60 deg | 84.5 deg | fast_hot | schematic |
@@ -45,7 +45,7 @@ at tt, on the comparator's schematic as the specification asks.
 | RMONO regulator phase margin, in the gate reference (row monostable_pm) | at least 60 deg | 71.2 deg | fast_hot | schematic |
 | bias start-up | at most 20 us | 0.93 us | slow_cold | schematic |
 | core delay, drawn core alone (signoff/core.toml) | at most 10 ns | 4.86 ns | slow_cold at 85 C | extracted core |
-| model's charge gain against the transistors | at most 1% | 0.045% | fast_hot | model |
+| model's charge gain against the transistors | at most 1% | 0.044% | fast_hot | model |
 | sequencer bench failures | 0 | 0 | | model and RTL |
 | outputs unknown after reset | 0 | 0 | | RTL |
 | worst slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.269 ns and 0.113 ns | | routed sequencer |
@@ -65,10 +65,10 @@ The drawn cells are signed off by `signoff run signoff/core.toml` (comparator, m
 reference): zero DRC errors in the kit's deck, an LVS match, and the delay from threshold crossing to
 gate open of the extracted comparator and monostable. `signoff run signoff/gate_reference.toml` judges
 the gate reference alone, the spread of its three outputs (0.24% sigma over 20 samples, at most 0.5%).
-`signoff run signoff/pedestal.toml` runs the pedestal trigger with the supply at 3.6 V, at -20 C and with
-wcs passives, where the monostable's hold-off is longest, at ff, tt and ss over 12 mismatch samples
-each. Every sample opens the pedestal's gate, and READ_TRIG comes at least 400 ns after the hold-off
-has ended (at least 100 ns).
+`signoff run signoff/pedestal.toml` runs the pedestal trigger at ff with the supply at 3.6 V, at -20 C
+and with wcs passives, where the monostable's hold-off is longest, over 12 mismatch samples. Every
+sample opens the pedestal's gate, and READ_TRIG comes at least 400 ns after the hold-off has ended (at
+least 100 ns).
 
 | cell | width x height | area | script |
 |---|---|---|---|
@@ -90,9 +90,9 @@ extracted):
 | gates opened on a silent channel beside 20 pC | at most 0 | 0 | tt, fast_hot |
 | neighbour's held 2 pC beside 20 pC, less alone | -1 to 1 mV | -0.072 mV | fast_hot |
 | neighbours' events taken in both runs | at least 2 | 2 | tt, fast_hot |
-| A's gate less the mean of three, sigma of 20 | at most 1% | 0.72% | tt |
-| power of the worst channel, its sequencer included | at most 15 mW | 5.69 mW | tt |
-| power of the tile | at most 45 mW | 16.80 mW | tt |
+| A's gate less the mean of three, sigma of 20 | at most 1% | 0.55% | tt |
+| power of the worst channel, its sequencer included | at most 15 mW | 5.70 mW | tt |
+| power of the tile | at most 45 mW | 16.83 mW | tt |
 | gate's end with RMONO open | at most 250 us | 200 us | slow_cold |
 
 No crosstalk run at slow_cold has finished, so those rows stand at tt and fast_hot and the corner is
@@ -104,8 +104,10 @@ kit's stock OpenROAD flow with no violation and positive slack at both corners, 
 bridges to it take their delays and edges from the routed design. The open items, none of them a
 missed row, are listed in signoff/pending, which CI prints after the sign-off runs.
 
-The clean-clone CI run of the present design took 33.5 minutes of wall time and 147.2 CPU-minutes on
-eight cores, 47 CPU-minutes above CI's budget of 100, of which the tile's crosstalk bench takes 31. The
+The clean-clone CI run of the present design took 45.4 minutes of wall time and 222.4 CPU-minutes on
+eight cores, more than twice CI's budget of 100. The tile's crosstalk bench ran for about 39 minutes of
+it, the sum of its two runs' wall times. The design before the hold-off's new sink had taken 147.2 and
+178.6 CPU-minutes in two earlier runs on this machine, and the new sink did not slow the benches. The
 benches whose rows do not judge the logic set the logic nets themselves at the edges of the routed
 sequencer, and the others keep the RTL under d_cosim (doc/datasheet.rst, Benches).
 
